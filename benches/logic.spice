@@ -1,0 +1,61 @@
+*-------------------------------------------------------------------------------
+* logic.spice  Trim logic through d_cosim, driving TRIM and TP
+*-------------------------------------------------------------------------------
+* The Verilator model of trim_fsm runs in d_cosim; bridges with real edges
+* feed kit buffers, which drive the channel's TRIM and TP pins. The
+* comparator's OUT is read back through an input bridge. Stimuli enter
+* through 100 ohm with 2 ns edges. The start pulse comes at tstart.
+* The 10 MHz clock reaches only the logic model, so it is made in the
+* digital domain: an analog clock would put four breakpoints in every period
+* and slow the whole channel's transient about fourfold.
+
+.param ninj   = 1
+.param tstart = 2u
+.param tpark  = 1
+.param ninj2  = {floor(ninj/4)}
+.param ninj1  = {floor(ninj/2) - 2*floor(ninj/4)}
+.param ninj0  = {ninj - 2*floor(ninj/2)}
+
+* clock 10 MHz, reset, start, injections per step
+Vclkctl  clk_ctl  0        0.5
+Aclk     clk_ctl  clk_d    clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[10meg 10meg] duty_cycle=0.5 init_phase=180 rise_delay=1n fall_delay=1n)
+Vrst     rstn_s   0        pwl(0 0 500n 0 502n {vdd})
+Vstart   start_s  0        pwl(0 0 {tstart} 0 {tstart+2n} {vdd} {tstart+300n} {vdd} {tstart+302n} 0)
+Vninj2   ninj2_s  0        {ninj2*vdd}
+Vninj1   ninj1_s  0        {ninj1*vdd}
+Vninj0   ninj0_s  0        {ninj0*vdd}
+Vpark    park_s   0        pwl(0 0 {tpark} 0 {tpark+2n} {vdd})
+Rrst     rstn_s   rstn_a   100
+Rstart   start_s  start_a  100
+Rninj2   ninj2_s  ninj2_a  100
+Rninj1   ninj1_s  ninj1_a  100
+Rninj0   ninj0_s  ninj0_a  100
+Rpark    park_s   park_a   100
+
+* into the digital domain
+Actl     [park_a rstn_a start_a]   [park_d rstn_d start_d]    to_digital
+Aninj    [ninj2_a ninj1_a ninj0_a] [ninj2_d ninj1_d ninj0_d]  to_digital
+Acomp    [OUT]                     [comp_d]                   to_digital
+.model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
+
+* trim logic: din = {park, comp, n_inj[2:0], start, rst_n, clk}, dout = {done, busy, trim[4:0], tp}
+* A bench that resets and runs again raises park (tpark) just before each
+* run ends: see the wrapper, trim_fsm_cosim.sv.
+Afsm     [park_d comp_d ninj2_d ninj1_d ninj0_d start_d rstn_d clk_d]
++        [done_d busy_d trim4_d trim3_d trim2_d trim1_d trim0_d tp_d] trim_logic
+.model trim_logic d_cosim(simulation="$ROOT/build/cosim/trim_fsm_cosim.so" delay=300p)
+
+* back to analog levels
+Aout     [trim4_d trim3_d trim2_d trim1_d trim0_d tp_d]
++        [trim4_b trim3_b trim2_b trim1_b trim0_b tp_b]       to_analog
+Aflag    [busy_d done_d]           [busy done]                to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+
+* kit buffers drive TRIM and TP
+Xbuf4    trim4_b  0 0 VDD VDD  TRIM4  sky130_fd_sc_hd__buf_2
+Xbuf3    trim3_b  0 0 VDD VDD  TRIM3  sky130_fd_sc_hd__buf_2
+Xbuf2    trim2_b  0 0 VDD VDD  TRIM2  sky130_fd_sc_hd__buf_2
+Xbuf1    trim1_b  0 0 VDD VDD  TRIM1  sky130_fd_sc_hd__buf_2
+Xbuf0    trim0_b  0 0 VDD VDD  TRIM0  sky130_fd_sc_hd__buf_2
+Xbuftp   tp_b     0 0 VDD VDD  TP     sky130_fd_sc_hd__buf_2

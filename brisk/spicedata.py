@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# spicedata.py  Reading ngspice logs and wrdata tables
+# ------------------------------------------------------------------------------
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class MeasurementError(Exception):
+    """A bench's output is missing, garbled or cannot give the figure."""
+
+
+def read_table(path, columns, min_rows=2):
+    """A wrdata file as an array of shape (rows, columns); every cell must be a finite number."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != columns:
+            raise MeasurementError(f"{path}:{number} has {len(words)} columns, not {columns}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number} is not numeric: {line.strip()[:60]}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasurementError(f"{path}:{number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < min_rows:
+        raise MeasurementError(f"{path} has {len(rows)} rows, fewer than {min_rows}")
+    return np.array(rows)
+
+
+def log_values(path, names):
+    """{name: value} for lines 'name = number' of an ngspice log; each name must appear, with a finite value."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if not matches:
+            raise MeasurementError(f"{path} prints no value of {name}")
+        try:
+            value = float(matches[-1])
+        except ValueError:
+            raise MeasurementError(f"{name} in {path} is '{matches[-1]}', not a number") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} in {path} is not finite")
+        found[name] = value
+    return found

@@ -1,0 +1,19 @@
+# Brisk-Strip design review record
+
+## 1. Findings and their cover
+
+The plan was reviewed before any circuit existed, and a second set of cases was read against it
+later. The table below gives each failing case, its severity, the change made, and the test, row or
+recorded run that covers it. A finding whose cover is not built yet says so.
+
+| finding | failing case | severity | change | covered by |
+|---|---|---|---|---|
+| R1 | Textbook MOS noise and the typical shaping time gave an ENC budget 20% low at ss_hot | high | budget rebuilt from the kit's noise factor at tt and ss_hot; feedback devices at large overdrive; decoupled references | row `enc` at every corner, with contributions by device in the noise bench's log; recorded run `make noise-cal` (one-device noise factors at tt and ss_hot) |
+| R2 | The NMOS Krummenacher stack did not fit under IN at I_K = 40 nA | high | PMOS pair on a PMOS tail behind NMOS followers; only M4 sits under IN | row `pileup` with 20 nA; headroom run at every corner (not built yet, listed in signoff/pending) |
+| R3 | A shaper sized for a step peaks at about 410 ns on the decaying CSA output | high | shaper time constants set from the measured CSA decay; a 4 fC hit in the function train | rows `peaking` and `function` |
+| R4 | A one-sided trim DAC left code 16 away from the global threshold | high | a fixed 16-LSB opposing source; bipolar range of about 4 sigma | the trim bench prints the code reached; the function bench prints the code reached at tt without mismatch; row `threshold_spread` |
+| R5 | Leakage as an ngspice current source makes no noise in `.noise` | high | the sensor model carries 2qI_L through a reverse-biased diode copied into IN | pytest known-answer test of the sensor model at 27 C and 70 C; row `enc` |
+| R6 | Noise-free transients hide coin-toss trim decisions and comparator chatter | medium | row kept noise-free as specified; hysteresis sized against SHOUT noise; "below" hit at 0.8 fC | recorded noisy-trim run at n_inj 1 and 7 (not built yet, listed in signoff/pending); row `function` |
+| R7 | Low-pass memory after 100 fC, cold start, unbonded ringing, leakage above I_K | low | no pseudo-resistor; slow loop bounded by the pile-up row | rows `pileup` and `startup`; the stability bench prints the unbonded phase margin; the leakage-above-I_K run is not built yet (listed) |
+| S1 | Leakage unbalances the classic pair: at I_K = 30 nA and I_L = 20 nA CSAOUT rests 0.32 V below VREFK and M2's gate would need about -0.02 V | high | M2's current is compared with a fixed I_K/2 on an integrating node that drives M4, so the pair stays balanced at any leakage and M4 sinks I_K/2 + I_L; ENC budget redone with that current | row `gain_change`; the core's baseline shift between 0 and 20 nA is printed by the leak bench |
+| S2 | A tail gate decoupled to VSS turns VDD ripple into input charge (about 210 e- per mV) | high | the PMOS tail's gate is decoupled to VDD; VREFK and the follower bias stay decoupled to VSS | project row `supply_rejection` (VDD ripple at SHOUT in electrons per mV) at every corner |
