@@ -32,10 +32,11 @@ XMP5   vkstk  pfilt  VDD    VDD   sky130_fd_pr__pfet_01v8 w=1    l=4   ad=0.29  
 XMK1   vkstk  vkstk  vkmid  VSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 m=1
 XMK2   vkmid  vkmid  VSS    VSS   sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036 m=1
 
-* VREFK filter: triode stack and MOS capacitor, corner about 5 kHz
-XMR1   vkstk  VDD    vkr1   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42  nrd=0.69  nrs=0.69  m=1
-XMR2   vkr1   VDD    vkr2   VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42  nrd=0.69  nrs=0.69  m=1
-XMR3   vkr2   VDD    VREFK  VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=20  ad=0.122 as=0.122 pd=1.42  ps=1.42  nrd=0.69  nrs=0.69  m=1
+* VREFK filter: triode stack and MOS capacitor, corner about 10 kHz
+* Low-Vt: the plain nfet_01v8 at 0.42/20 stops ngspice at ss (negative Pclm).
+XMR1   vkstk  VDD    vkr1   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42  ps=1.42  nrd=0.69  nrs=0.69  m=1
+XMR2   vkr1   VDD    vkr2   VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42  ps=1.42  nrd=0.69  nrs=0.69  m=1
+XMR3   vkr2   VDD    VREFK  VSS   sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42  ps=1.42  nrd=0.69  nrs=0.69  m=1
 XMC1   VSS    VREFK  VSS    VSS   sky130_fd_pr__nfet_01v8 w=20   l=20  ad=5.8   as=5.8   pd=40.58 ps=40.58 nrd=0.015 nrs=0.015 m=1
 
 .ends bias

@@ -62,21 +62,16 @@ XMTc    mt2      PTAIL    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20
 XCT     VDD      PTAIL    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 m=2
 
 * pair
-* lvt pfet 0.42/120 at 15 nA: largest overdrive the headroom allows;
-* wells tied to the common source
+* lvt pfet 0.42/80 at 15 nA in four stacked 20 um devices: tau_f near
+* 4.3 us (0.42/120 gave 5.3 us); wells tied to the common source
 XM1a    IN       SHIFTREF m1_1     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
 XM1b    m1_1     SHIFTREF m1_2     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
 XM1c    m1_2     SHIFTREF m1_3     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XM1d    m1_3     SHIFTREF m1_4     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XM1e    m1_4     SHIFTREF m1_5     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XM1f    m1_5     SHIFTREF TAIL     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
+XM1d    m1_3     SHIFTREF TAIL     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
 XM2a    INTEG    SHIFTFB  m2_1     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
 XM2b    m2_1     SHIFTFB  m2_2     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
 XM2c    m2_2     SHIFTFB  m2_3     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XM2d    m2_3     SHIFTFB  m2_4     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XM2e    m2_4     SHIFTFB  m2_5     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XM2f    m2_5     SHIFTFB  TAIL     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-
+XM2d    m2_3     SHIFTFB  TAIL     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
 * integrator
 * 16 pF gate area: slow time constant C/g_m4 near 80 us at 20 nA
 XCI     VSS      INTEG    VSS      VSS  sky130_fd_pr__nfet_01v8      w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 m=5

@@ -18,14 +18,12 @@ foreach corner tt ss
   circbyline * device noise $corner
   circbyline .lib $libfile $corner
   circbyline .temp $celsius
-  circbyline * m1  pair device, 15 nA, lvt pfet 0.42/120 stacked
+  circbyline * m1  pair device, 15 nA, lvt pfet 0.42/80 stacked
   circbyline Vs1 s1 0 1.15
   circbyline Xm1a s1 g1 m1a s1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
   circbyline Xm1b m1a g1 m1b s1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
   circbyline Xm1c m1b g1 m1c s1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-  circbyline Xm1d m1c g1 m1d s1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-  circbyline Xm1e m1d g1 m1e s1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-  circbyline Xm1f m1e g1 d1 s1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+  circbyline Xm1d m1c g1 d1 s1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
   circbyline I1 d1 0 15n
   circbyline Vh1 d1 h1 0.25
   circbyline L1 h1 g1 1e9
