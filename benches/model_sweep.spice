@@ -3,14 +3,15 @@
 * model_sweep.spice  Model at five charges and at 1 to 10 fC
 *-------------------------------------------------------------------------------
 * Run by brisk.model_bench, which adds the .model card brisk_fit with every
-* parameter fitted from this corner's block responses, and the hit sources
-* HITS_SWEEP: 37 hits from 1 to 10 fC in 0.25 fC steps, 30 us apart from
+* parameter fitted from this corner's block responses, and the hit source
+* Ihits_sweep: 37 hits from 1 to 10 fC in 0.25 fC steps, 30 us apart from
 * 2 us. The first circuit repeats the hits of model_channel.spice. The
 * sensor is 5 pF with the channel's 60 fF wire estimate at IN, and the model
 * carries the 20 nA leakage. Peaks are measured as in model_channel.spice.
 
 .include sensor.spice
 
+* rest levels from the core run: the model's DC loops need a start near them
 .nodeset v(INA)={vin_rest} v(CSAA)={vcsa_rest} v(INS)={vin_rest} v(CSAS)={vcsa_rest}
 
 * five charges, as the transistor channel

@@ -24,9 +24,11 @@ XRNb    nbf1     VSS      NBF      NBIAS  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=
 XCN     VSS      NBF      VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 m=2
 
 * level-shift followers
-* matched pair of instances; 1 uA shifts about 0.65 V with body effect
-XF1     VDD      VREFKF   SHIFTREF VSS  sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=1
-XF2     VDD      FB       SHIFTFB  VSS  sky130_fd_pr__nfet_01v8      w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=1
+* matched pair of instances; low-Vt 2/2 at 1 uA shifts about 0.55 V with
+* body effect, so M2's drain (INTEG, one M4 Vgs) keeps its margin below
+* the tail node at ss, 70 C, 1.7 V
+XF1     VDD      VREFKF   SHIFTREF VSS  sky130_fd_pr__nfet_01v8_lvt  w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=1
+XF2     VDD      FB       SHIFTFB  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=1
 * follower sinks: 1 uA, one unit of the ten-unit IBCSA diode
 XS1     SHIFTREF NBF      VSS      VSS  sky130_fd_pr__nfet_01v8      w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=1
 XS2     SHIFTFB  NBF      VSS      VSS  sky130_fd_pr__nfet_01v8      w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 m=1
@@ -50,14 +52,15 @@ XKSa    INTEG    IKRUM    ks1      VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=20
 XKSb    ks1      IKRUM    VSS      VSS  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
 
 * tail
-* lvt pfet 0.42/60: strong inversion at 30 nA; the regular pfet's
-* narrow long-channel threshold is near 1 V and leaves no headroom
-XPDa    PTAIL    PTAIL    pd1      VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XPDb    pd1      PTAIL    pd2      VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XPDc    pd2      PTAIL    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XMTa    TAIL     PTAIL    mt1      VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XMTb    mt1      PTAIL    mt2      VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
-XMTc    mt2      PTAIL    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
+* lvt pfet 1/60 in three stacked 20 um devices: overdrive near 0.2 V keeps
+* it saturated under the pair at ss, 70 C, 1.7 V; only a quarter of its
+* noise reaches IN. The regular pfet's long-channel threshold is near 1 V.
+XPDa    PTAIL    PTAIL    pd1      VDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=1
+XPDb    pd1      PTAIL    pd2      VDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=1
+XPDc    pd2      PTAIL    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=1
+XMTa    TAIL     PTAIL    mt1      VDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=1
+XMTb    mt1      PTAIL    mt2      VDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=1
+XMTc    mt2      PTAIL    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 m=1
 * tail gate decoupled to VDD: 8 pF, corner near 3 kHz
 XCT     VDD      PTAIL    VDD      VDD  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 m=2
 
