@@ -24,7 +24,7 @@ PYTHON     ?= python3
 all: build
 	$(SIGNOFF) sim signoff/channel.toml function noise power --corner tt --samples 0
 
-build: cosim
+build: cosim model
 
 # Unit tests, then every sign-off configuration
 test: build pytest signoff

@@ -1,8 +1,8 @@
 *-------------------------------------------------------------------------------
 * shaper.spice  CR-RC shaper: MIM differentiator, active RC integrator
 *-------------------------------------------------------------------------------
-* Time constants about 525 ns each: with the charge amplifier's 3.5 us decay
-* and Rf's distributed substrate capacitance the channel peaks near 480 ns.
+* Time constants about 478 ns each: with the charge amplifier's 4.5 us decay
+* and Rf's distributed substrate capacitance the channel peaks near 490 ns.
 * Gain Rf/R1 = 7.7 gives about 20 mV/fC after the ballistic deficit.
 * The noise of R1 is kT/C1 noise and sets the shaper's share of ENC: C1 is
 * as large as the charge amplifier's load allows.
@@ -11,28 +11,28 @@
 * differentiator
 XC1   CSAOUT DIFF       sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
 *                       1 pF: load on CSAOUT kept near 1 pF
-XR1a  DIFF   R1A  VSS   sky130_fd_pr__res_high_po  w=0.35 l=130.6 m=1
-XR1b  R1A    R1B  VSS   sky130_fd_pr__res_high_po  w=0.35 l=130.6 m=1
-XR1c  R1B    R1C  VSS   sky130_fd_pr__res_high_po  w=0.35 l=130.6 m=1
-XR1d  R1C    SUM  VSS   sky130_fd_pr__res_high_po  w=0.35 l=130.6 m=1
-*                       524 kohm in four pieces: 524 ns with C1
+XR1a  DIFF   R1A  VSS   sky130_fd_pr__res_high_po  w=0.35 l=118.8 m=1
+XR1b  R1A    R1B  VSS   sky130_fd_pr__res_high_po  w=0.35 l=118.8 m=1
+XR1c  R1B    R1C  VSS   sky130_fd_pr__res_high_po  w=0.35 l=118.8 m=1
+XR1d  R1C    SUM  VSS   sky130_fd_pr__res_high_po  w=0.35 l=118.8 m=1
+*                       477 kohm in four pieces: 478 ns with C1
 
 * integrator feedback
 XCf   SUM    SHFB       sky130_fd_pr__cap_mim_m3_1 w=7.89 l=7.89 m=1
-*                       129 fF: 522 ns with Rf
-XRfa  SUM    RF1  VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRfb  RF1    RF2  VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRfc  RF2    RF3  VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRfd  RF3    RF4  VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRfe  RF4    RF5  VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRff  RF5    RF6  VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRfg  RF6    RF7  VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRfh  RF7    RF8  VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRfi  RF8    RF9  VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRfj  RF9    RF10 VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRfk  RF10   RF11 VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-XRfl  RF11   SHFB VSS   sky130_fd_pr__res_high_po  w=0.35 l=338.0 m=1
-*                       4.05 Mohm in twelve pieces spreads its substrate capacitance
+*                       129 fF: 475 ns with Rf
+XRfa  SUM    RF1  VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRfb  RF1    RF2  VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRfc  RF2    RF3  VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRfd  RF3    RF4  VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRfe  RF4    RF5  VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRff  RF5    RF6  VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRfg  RF6    RF7  VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRfh  RF7    RF8  VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRfi  RF8    RF9  VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRfj  RF9    RF10 VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRfk  RF10   RF11 VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+XRfl  RF11   SHFB VSS   sky130_fd_pr__res_high_po  w=0.35 l=307.6 m=1
+*                       3.69 Mohm in twelve pieces spreads its substrate capacitance
 
 * bias
 XMB0  IBSH   IBSH VSS  VSS  sky130_fd_pr__nfet_01v8 w=2   l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58  nrd=0.145 nrs=0.145 m=1
