@@ -93,12 +93,14 @@ def fit_core(time, csaout, charge, start):
         return (guess[0] * core_response(np.exp(guess[1:]), delay) - deviation) / height
 
     fit = least_squares(error, [height, math.log(3e-6), math.log(0.5e-6), math.log(80e-6)])
-    if not fit.success or np.max(np.abs(fit.fun)) > 0.03:
-        raise MeasurementError(f"the core's fit is off by {np.max(np.abs(fit.fun)) * 100:.1f}% of its height")
+    if not fit.success or fit.x[0] <= 0:
+        raise MeasurementError("the core's fit did not converge")
+    # A poor but converged fit is reported, not refused: the model then
+    # disagrees with the transistors, which agreement_pct judges.
     amplitude = fit.x[0]
     tau_f, tau_lag, tau_slow = np.exp(fit.x[1:])
     return {"cf_eff": charge / amplitude, "tau_f": float(tau_f), "tau_lag": float(tau_lag),
-            "tau_slow": float(tau_slow), "vrest": base}
+            "tau_slow": float(tau_slow), "vrest": base, "core_fit_pct": float(np.max(np.abs(fit.fun)) * 100)}
 
 
 def largest_slope(time, value, start, stop, span=0.5e-6):
@@ -136,11 +138,11 @@ def fit_shaper(time, stepin, shout, start):
         return (shaper_response([guess[0], *np.exp(guess[1:])], grid - grid[0], drive) - answer) / height
 
     fit = least_squares(error, [5.0, math.log(0.6e-6), math.log(0.4e-6), math.log(30e-9)])
-    if not fit.success or fit.x[0] <= 0 or np.max(np.abs(fit.fun)) > 0.05:
-        raise MeasurementError(f"the shaper's fit is off by {np.max(np.abs(fit.fun)) * 100:.1f}% of its peak")
+    if not fit.success or fit.x[0] <= 0:
+        raise MeasurementError("the shaper's fit did not converge")
     tau_one, tau_two, tau_amp = np.exp(fit.x[1:])
     return {"gain": float(fit.x[0]), "tdiff": float(tau_one), "tint": float(tau_two),
-            "tshamp": float(tau_amp), "shbase": base}
+            "tshamp": float(tau_amp), "shbase": base, "shaper_fit_pct": float(np.max(np.abs(fit.fun)) * 100)}
 
 
 def crossings(time, value, level, rising=True):
@@ -400,6 +402,8 @@ def main():
         print(f"model_{name} = {value:.6g}")
     print(f"cf_eff_ff = {core['cf_eff'] * 1e15:.6g}")
     print(f"tau_f_us = {core['tau_f'] * 1e6:.6g}")
+    print(f"core_fit_pct = {core['core_fit_pct']:.4g}")
+    print(f"shaper_fit_pct = {shaper['shaper_fit_pct']:.4g}")
     print(f"discharge_na = {discharge * 1e9:.6g}")
     print(f"hysteresis_mv = {hysteresis_v * 1e3:.6g}")
     print(f"threshold_mv = {(rising - base) * 1e3:.6g}")

@@ -45,11 +45,11 @@ foreach corner tt ss
   circbyline Cd4 d4 a4 1
   circbyline Vm4 a4 0 0
   circbyline H4 o4 0 Vm4 1
-  circbyline * tail  30 nA, lvt pfet 0.42/60 stacked
+  circbyline * tail  30 nA, lvt pfet 1/60 stacked
   circbyline Vst st 0 1.8
-  circbyline Xtla st gt tla st sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-  circbyline Xtlb tla gt tlb st sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-  circbyline Xtlc tlb gt dt st sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+  circbyline Xtla st gt tla st sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+  circbyline Xtlb tla gt tlb st sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+  circbyline Xtlc tlb gt dt st sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
   circbyline It dt 0 30n
   circbyline Vht dt ht 0.3
   circbyline Lt ht gt 1e9
