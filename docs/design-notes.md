@@ -2,7 +2,45 @@
 
 Each entry is a design failure met while building the channel, with its cause and the fix. The
 figures name the run that showed them; "scratch" marks a block-level run outside the project's
-benches.
+benches. Every figure is from the schematic.
+
+## 0. ENC budget from the kit's noise
+
+The budget was rebuilt from a `.noise` of one device each at its planned bias before the core was
+sized (`make noise-cal`, results in `runs/device_noise.txt`). The drain current noise of each
+Krummenacher device, as a multiple of 2qI, is given below for 100 kHz to 1 MHz.
+
+| device | bias | tt, 27 C | ss, 70 C |
+|---|---|---|---|
+| M1 (pair), lvt pfet 0.42/80 | 15 nA | 0.38 | 0.43 |
+| M4 (sink), lvt nfet 0.42/120 | 35 nA | 0.53 | 0.58 |
+| tail, lvt pfet 1/60 | 30 nA | 0.40 | 0.45 |
+
+The input device is an nfet_01v8_lvt of 600/0.5 at about 300 uA. Its white noise is 1.9 nV/rtHz
+with a 1/f corner near 16 kHz, where the plain nfet_01v8 of the same size has its corner near 2 MHz
+and would add about 190 e- of 1/f noise alone.
+
+Because the pair is held balanced, M1 carries I_K/2 = 15 nA and M4 carries I_K/2 + I_L = 35 nA at
+20 nA of leakage, against 5 nA and 25 nA in the classic network. The Krummenacher devices together
+are therefore a little larger than the sensor's own shot noise. The noise bench prints the
+contributions by device (`brisk.post_noise`). At 20 nA and the final sizes they are these, in
+electrons, with the stacked pieces of a device summed.
+
+| source | tt | ss_hot |
+|---|---|---|
+| sensor leakage, 2qI_L | 329 | 367 |
+| M4, leakage sink | 260 | 286 |
+| M1, pair half on IN | 142 | 156 |
+| shaper differentiator resistor (kT/C1) | 119 | 138 |
+| input device | 113 | 116 |
+| shaper feedback resistor | 66 | 77 |
+| Krummenacher tail | 59 | 71 |
+| CSA NMOS load | 48 | 50 |
+| total (noise bench) | 495 | 550 |
+
+The limit is 600 e- at every corner. The levers left are a degenerated M4 (the largest device
+term) and a larger differentiator capacitor, which loads the charge amplifier. At zero leakage the
+total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
 
 ## 1. Core (charge amplifier and Krummenacher feedback)
 
@@ -17,6 +55,31 @@ benches.
 5. **The balanced pair raises the Krummenacher noise.** With the pair held at I_K/2 each, M1 carries
    15 nA and M4 carries I_K/2 + I_L = 35 nA, against 5 nA and 25 nA in the classic network. The ENC
    budget was redone with these currents.
+6. **Supply rejection of 1619 e- per mV of VDD ripple** (supply rejection bench, tt). The PMOS
+   cascode gate line made the fold node follow VDD, and the input device's gate-drain capacitance
+   carried that into IN as charge; the fold source, whose gate line followed VDD at only 0.99, added
+   28 nA per mV. An NMOS cascode on the input device, with its own filtered gate line decoupled to
+   VSS, and degeneration of the fold source by matched res_high_po strips fixed it: 56 e- per mV
+   at tt, 70 at worst.
+7. **Decoupling capacitors that were not there.** A plain pfet used as a capacitor at 0.8 V of
+   gate voltage sits in depletion and gave 9 pF instead of about 30; low-Vt devices, inverted at
+   that voltage, are used instead. Triode filter devices with their wells on VDD coupled VDD into
+   NMOS lines through the well, so each well is tied to its own line.
+8. **Phase margin of 51 degrees** at a 37 MHz crossover once the channel's bias gave the charge
+   amplifier its full current (stability bench, tt). The fold-node pole sat near 14 MHz. The input
+   cascode takes the input's drain capacitance off the fold node, the PMOS cascode is shorter, and
+   a 1 pF MIM on CSAOUT sets the crossover near 16 MHz: 86 degrees at every corner, 71 unbonded.
+9. **Pile-up of 3.07% at ss_hot** (pile-up bench). M2's drain (the integrator node, one M4 gate
+   voltage) was within 6 mV of the pair's saturation limit at rest, and went into triode during the
+   100 fC hit, which slowed the discharge. Low-Vt followers raise the pair's gates by about 0.1 V,
+   and a wider tail keeps its own saturation under the higher tail node: 0.94% at ss_hot, and at
+   least 94 mV of headroom at rest for every core device at ss_hot (`runs/headroom.txt`). At the
+   crossing of ff transistors, low passives, 70 C and 1.7 V, M2's drain end is still 41 mV short of
+   saturation at rest, which makes the integrator slightly leaky. This is listed, not mended.
+10. **The integrator's overshoot after a large hit** is about the hit's own charge on C_int, sunk by
+   M4 over the slow time constant (60 to 80 us). Its effect on a 10 fC hit 30 us later is within
+   the pile-up row at every corner; a cold start swings CSAOUT rail to rail for about a millisecond
+   before it settles (start-up bench: 1.3 ms at tt, 2.9 ms at ss_cold).
 
 ## 2. Bias
 
@@ -27,6 +90,9 @@ benches.
 2. **VREFK at 1.34 V** from two stacked nfet_01v8 diodes (operating point, tt), so CSAOUT rested
    near 1.29 V and the fold lost headroom. The stack is now two nfet_01v8_lvt diodes of W/L = 8
    near weak inversion: 1.02 V at tt, 1.06 V at 0 C and 0.96 V at 70 C (scratch).
+3. **No operating point at ss.** Every node went to NaN at ss_hot and ss_cold (power bench). The
+   plain nfet_01v8 at 0.42/20 and 0.42/10, used as triode filter devices, fails the kit's model
+   at ss. They are nfet_01v8_lvt now.
 
 ## 3. Shaper, comparator and trim DAC
 
@@ -44,6 +110,12 @@ benches.
 6. **Trim DAC code 16 at -2.7 mV and not monotonic from 15 to 16.** Bits scaled by width suffered the
    kit's narrow-width effect (the 1-LSB device was about 60% strong). Each bit is now a count of
    identical 2/8 units, and the 16-LSB sink is made of copies of the reference diode.
+7. **Peaking at 528 ns** (function bench, tt) once the core's decay had become 4.5 us and CSAOUT
+   carried 1 pF more. Both shaper resistors were shortened by 9%: 489 ns at tt, and the ENC at
+   ss_hot fell from 564 to 550 e-.
+8. **Comparator delay over 50 ns at 0.9 V input common mode at both ss corners** (scratch: 51.7 and
+   54.4 ns). At the operating common mode, near 0.7 V, it is 49 ns at ss_hot. Not yet mended; the
+   architecture's target, not a locked row.
 
 ## 4. Trim logic in ngspice
 
@@ -60,3 +132,13 @@ benches.
    the end of one run is never sent again in the next, whose digital nodes start at 0. The d_cosim
    wrapper has a `park` input that zeroes every output; the trim bench raises it at the end of each
    run. The bench also checks that each repeated search reaches the same code.
+
+## 5. Model
+
+1. **The model's operating point diverged** (IN at -1.5e16 V). The feedback pair's current
+   saturates at a bad starting guess; `.nodeset` to the core's measured rest levels fixed it.
+2. **The core's decay is not one exponential.** It stays flat for about 0.5 us (tail node and
+   follower delay). Two equal lags before the pair, in the model and in its fit, bring the fit within
+   0.6% over 140 us.
+3. **A two-pole shaper fit was off by up to 7%.** The shaper amplifier's own pole (20 to 38 ns) was
+   added to the model.
