@@ -3,12 +3,10 @@
 # ------------------------------------------------------------------------------
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
-from .spicedata import MeasurementError
-from .trim_bench import ERRORS, ROOT
+from .spicedata import MeasurementError, command_line, run_ngspice
+from .trim_bench import ROOT
 
 BENCH = """* core headroom at rest and at the largest excursion of a 100 fC hit
 .include "{header}"
@@ -85,15 +83,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     found = devices(netlist.read_text())
-    deck = folder / "headroom.sp"
-    deck.write_text(BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
-                                 rest=probes(found, "rest"), hit=probes(found, "hit")))
-    log = folder / "headroom.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
+    log = run_ngspice(folder / "headroom.sp", BENCH.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
+                                                          rest=probes(found, "rest"), hit=probes(found, "hit")))
     text = log.read_text(errors="replace")
-    if done.returncode or ERRORS.search(text):
-        raise MeasurementError(f"ngspice failed; see {log}")
     margins = {}
     for tag, path, value in re.findall(r"(?m)^(rest|hit) (\S+) (\S+)$", text):
         margins.setdefault(tag, {})[path] = float(value)
@@ -106,8 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command_line(main)

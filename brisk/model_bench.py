@@ -4,8 +4,6 @@
 import math
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 from time import monotonic
 
@@ -14,8 +12,8 @@ from scipy.optimize import least_squares
 from scipy.signal import lsim
 
 from .linearity import inl_percent
-from .spicedata import MeasurementError, read_table
-from .trim_bench import ERRORS, deck_text
+from .spicedata import MeasurementError, command_line, read_table, run_ngspice
+from .trim_bench import deck_text
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -23,9 +21,6 @@ SOURCE = ROOT / "model" / "channel.va"
 OSDI = ROOT / "build" / "model" / "channel.osdi"
 
 # A failed operating point silently becomes a transient one
-FAILURES = re.compile(ERRORS.pattern + r"|transient op started|no such vector|"
-                      r"measure .* failed|out of interval|is not available", re.IGNORECASE | re.MULTILINE)
-
 # stimuli, as the decks apply them
 CHANNEL_CHARGES_FC = (1, 2, 4, 7, 10)
 SWEEP_CHARGES_FC = tuple(1 + 0.25 * step for step in range(37))
@@ -299,15 +294,7 @@ def all_values(path, name):
 
 def run_deck(folder, name, text):
     """Run one deck in folder; its log on success, MeasurementError on any failure."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
-    found = FAILURES.search(log.read_text(errors="replace"))
-    if done.returncode or found:
-        raise MeasurementError(f"ngspice failed in {name} ({found[0] if found else f'exit {done.returncode}'}); see {log}")
-    return log
+    return run_ngspice(folder / f"{name}.sp", text)
 
 
 def bench_text(template, header, netlist, additions="", replacements=None):
@@ -418,8 +405,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command_line(main)

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from .spicedata import MeasurementError, read_table
+from .spicedata import MeasurementError, command_line, read_table
 from .waves import peak, rising_edges
 
 TRIM_CHARGE = 2e-15
@@ -66,8 +66,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
-    except (MeasurementError, KeyError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command_line(main, os.environ.get("SIGNOFF_DIR") or sys.argv[1])

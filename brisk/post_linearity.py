@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .linearity import inl_percent
-from .spicedata import MeasurementError, log_values
+from .spicedata import command_line, log_values
 
 CHARGES_FC = (1, 2, 4, 7, 10)
 
@@ -18,8 +18,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
-    except MeasurementError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command_line(main, os.environ.get("SIGNOFF_DIR") or sys.argv[1])

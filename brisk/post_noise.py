@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from .spicedata import MeasurementError, log_values
+from .spicedata import MeasurementError, command_line, log_values
 
 PARTS = {"1overf", "id", "igb", "igd", "igs", "rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbsb", "rbdb",
          "thermal", "flicker", "corl", "rbody_thermal", "rhead_thermal"}
@@ -48,8 +48,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
-    except MeasurementError as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command_line(main, os.environ.get("SIGNOFF_DIR") or sys.argv[1])

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .loopgain import double_injection, phase_margin
-from .spicedata import MeasurementError, read_table
+from .spicedata import MeasurementError, command_line, read_table
 
 
 def loop(folder, name):
@@ -38,8 +38,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
-    except (MeasurementError, IndexError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command_line(main, os.environ.get("SIGNOFF_DIR") or sys.argv[1])

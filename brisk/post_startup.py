@@ -6,9 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from .spicedata import MeasurementError, read_table
+from .spicedata import MeasurementError, command_line, read_table
 from .waves import rising_edges, settle_time
 
 HIT_TIME = 4e-3
@@ -40,8 +38,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
-    except (MeasurementError, KeyError, ValueError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command_line(main, os.environ.get("SIGNOFF_DIR") or sys.argv[1])

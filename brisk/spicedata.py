@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 import math
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,8 +12,38 @@ import numpy as np
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+# Lines of an ngspice log that make its results worthless; a failed operating
+# point that fell back to a transient one is among them.
+FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                      r"cannot open shared library|message: .*(failed to|cannot open|mismatched)|"
+                      r"transient op started|no such vector|measure .* failed|out of interval|is not available",
+                      re.IGNORECASE | re.MULTILINE)
+
+
 class MeasurementError(Exception):
     """A bench's output is missing, garbled or cannot give the figure."""
+
+
+def run_ngspice(deck, text):
+    """Write the deck and run it in its folder; the log's path, or MeasurementError on any failure."""
+    deck = Path(deck)
+    deck.write_text(text)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=deck.parent)
+    found = FAILURES.search(log.read_text(errors="replace"))
+    if done.returncode or found:
+        raise MeasurementError(f"ngspice failed in {deck.stem} ({found[0] if found else f'exit {done.returncode}'}); see {log}")
+    return log
+
+
+def command_line(main, *arguments):
+    """Run a bench's main; print its error and exit 1 on any failure to measure."""
+    try:
+        main(*arguments)
+    except (MeasurementError, KeyError, ValueError, OSError) as error:
+        print(f"Error: {error}")
+        sys.exit(1)
 
 
 def read_table(path, columns, min_rows=2):

@@ -3,18 +3,12 @@
 # ------------------------------------------------------------------------------
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
-from .spicedata import MeasurementError, log_values
+from .spicedata import MeasurementError, command_line, log_values, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "trim.spice"
-ERRORS = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                    r"cannot open shared library|message: .*(failed to|cannot open|mismatched)")
-
-
 def inlined(path, parents=()):
     """The file's lines with the project's own .include files read in and $ROOT set."""
     lines = []
@@ -38,15 +32,7 @@ def deck_text(header, netlist, source=DECK):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = folder / "trim.sp"
-    deck.write_text(deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    log = folder / "trim.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    if done.returncode or ERRORS.search(text):
-        found = ERRORS.search(text)
-        raise MeasurementError(f"ngspice failed ({found[0] if found else f'exit {done.returncode}'}); see {log}")
+    log = run_ngspice(folder / "trim.sp", deck_text(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
     values = log_values(log, ["code", "threshold_e", "threshold0_e"])
     print(f"code = {values['code']:g}")
     print(f"threshold_e = {values['threshold_e']:.6g}")
@@ -54,8 +40,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    command_line(main)

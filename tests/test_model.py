@@ -6,11 +6,11 @@ import math
 import numpy as np
 import pytest
 
-from brisk.model_bench import (FAILURES, INPUT_CAPACITANCE, agreement_percent, all_values, comparator_state,
+from brisk.model_bench import (INPUT_CAPACITANCE, agreement_percent, all_values, comparator_state,
                                core_response, count_loss_percent, fit_core, fit_shaper, hit_train,
                                hysteresis, largest_slope, model_parameters, open_loop, pwl_hits,
                                shaper_response)
-from brisk.spicedata import MeasurementError
+from brisk.spicedata import FAILURES, MeasurementError
 
 
 # ---- agreement -----------------------------------------------------------------
