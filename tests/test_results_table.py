@@ -67,3 +67,10 @@ def test_update_needs_its_markers(tmp_path):
     readme.write_text("no markers\n")
     with pytest.raises(MeasurementError):
         update(readme, config, values)
+
+
+def test_a_row_judged_at_typical_alone_shows_a_dash_elsewhere(tmp_path):
+    config, values = write(tmp_path)
+    config.write_text(LIMITS.replace('unit = "degrees"', 'unit = "degrees"\ncorners = ["tt"]'))
+    stability = next(line for line in table(config, values).splitlines() if line.startswith("| stability"))
+    assert "| 70 (3 samples) | - | - | - |" in stability

@@ -1,0 +1,151 @@
+# Brisk-Strip readout channel: datasheet
+
+## 1. Description
+
+Brisk-Strip is one readout channel of a photon-counting X-ray strip detector on SKY130, for a
+1.7 to 1.9 V supply and 0 to 70 C. An NMOS-input folded-cascode charge amplifier integrates the
+charge of a 5 pF p-in-n strip on a 150 fF MIM feedback capacitor. Krummenacher feedback discharges
+that capacitor at a bounded current and sinks the strip's leakage (up to 20 nA). Its pair is held
+balanced by an integrating node that drives the leakage sink, so neither the baseline nor the gain
+follows the leakage. A CR-RC shaper of about 490 ns peaking time at typical gives about 19 mV/fC at
+SHOUT. A continuous-time comparator with about 14 mV of hysteresis fires while SHOUT is above a
+threshold that a 5-bit current DAC trims around VTH. A 10 fF injector puts 2 fC into the input on
+each rising edge of TP, and a small state machine uses it to trim every channel's threshold at 2 fC.
+
+Every figure in this datasheet comes from the schematic (the core is not drawn yet), from
+`signoff run signoff/channel.toml` unless another run is named. Noise figures are estimates from
+`.noise`.
+
+## 2. Pins
+
+The channel's pins are listed below with their nominal levels at typical.
+
+| pin | kind | nominal | function |
+|---|---|---|---|
+| IN | analog in | 0.51 V | strip input; positive charge; rests at the input device's Vgs |
+| OUT | digital out | 0 / VDD | high while SHOUT is above the threshold; drives 20 fF and a counter input |
+| SHOUT | analog out | 0.696 V rest | shaper output, for monitoring |
+| VDD, VSS | supply | 1.8 V | one analog supply |
+| IBIAS | current in | 5 uA | master bias, into the pin |
+| IKRUM | current in | 30 nA | Krummenacher tail, into the pin |
+| VREF | analog in | 0.7 V | shaper baseline |
+| VTH | analog in | VREF + 28 mV | global threshold at code 16; sinks or sources up to 2 uA with the code |
+| TRIM4..TRIM0 | digital in | code 16 | threshold trim, TRIM4 the MSB; the threshold rises with the code |
+| TP | digital in | low | test pulse: +2 fC on a rising edge, -2 fC on a falling one |
+| VTP | analog in | 0.2 V | test-pulse step; the test charge is Cinj x VTP |
+
+VTH = VREF + 28 mV puts code 16 near 2 fC at typical. It allows for the comparator's rising trip,
+which lies half its hysteresis (about 7 mV) above THR, and for SHOUT resting 4 mV below VREF.
+
+## 3. Operation
+
+### 3.1 Charge amplifier and feedback
+
+The input device (nfet_01v8_lvt, 600/0.5, about 300 uA) has its source on VSS, so IN is held at
+its Vgs and supply ripple puts no charge into the strip capacitance. A hit of charge Q makes CSAOUT
+fall by Q/Cf, 6.7 mV/fC. The Krummenacher pair returns it with a decay time of about 4.5 us at
+typical; a large hit is discharged at 7 to 12 nA. The leakage is sunk by M4, whose gate is the
+integrating node; CSAOUT rests at VREFK (1.02 V at typical) within about 5 mV at any leakage up to
+20 nA. IKRUM must exceed nothing for leakage handling, but sets the discharge rate and the
+feedback noise: the rows are met at 30 nA.
+
+### 3.2 Shaper and comparator
+
+The shaper is a MIM differentiator and a resistor into an active RC integrator (477 kohm and 1 pF,
+3.69 Mohm and 129 fF), with its baseline at VREF. Its time constants are set for the charge
+amplifier's 4.5 us decay, so the channel peaks near 490 ns at typical. The comparator compares
+SHOUT with THR = VTH + (code - 16) x 1.4 mV (the LSB at typical, about 440 e-).
+
+### 3.3 Trim procedure
+
+The state machine `trim_fsm` (SystemVerilog, 10 MHz clock) searches the trim code by successive
+approximation from the MSB. For each bit it sets the trial code, waits 2 us for the DAC and shaper,
+then pulses TP n_inj times. Each pulse injects 2 fC, a 2 us window watches for the comparator, and
+6 us let the channel settle after the negative step. The bit is kept when more than half of the
+injections fired. The result is the highest code whose threshold lies below the test charge.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | 10 MHz |
+| rst_n | in | asynchronous reset, low; trim returns to 16 |
+| start | in | a rising edge starts a search while idle |
+| n_inj[2:0] | in | injections per step, 1 to 7 (0 counts as 1) |
+| comp | in | the channel's OUT, asynchronous; caught by an edge-capture flop and a two-flop synchroniser |
+| tp | out | test pulse to TP |
+| trim[4:0] | out | trim code to TRIM4..TRIM0 |
+| busy, done | out | search running; search finished, trim holds the result |
+
+A search takes about 51 us with one injection per step and about 294 us with seven. The trimmed
+spread row is judged with one injection per step in a noise-free transient. In silicon the ENC
+(about 500 e-) exceeds the LSB, so decisions near the 50% point are coin tosses: production trim
+should use n_inj = 7. The noisy trim run that would give both figures is not built yet.
+
+## 4. Characteristics
+
+The table below is generated from the sign-off run's figures; each row gives its worst value at
+each corner, or its statistic over mismatch samples at typical.
+
+<!-- results: generated by `make results` (brisk.results_table); do not edit -->
+| row | limit | unit | tt | ss_hot | ss_cold | ff_cold | from |
+|---|---|---|---|---|---|---|---|
+| supply_rejection | <= 100 | e- per mV | 55.96 | 63.72 | 67.67 | 53.42 | schematic |
+| enc | <= 600 | e- rms | 495.3 | 550.3 | 514.8 | 448.4 | schematic |
+| gain_change | <= 8 | % | 0.01964 (3 samples) | - | - | - | schematic |
+| inl_model | <= 2 | % of full scale | 0.01815 | 0.01324 | 0.001069 | 0.0002144 | model, fitted to the schematic |
+| inl | <= 2 | % of full scale | 0.009571 | 0.02855 | 0.0338 | 0.0052 | schematic |
+| pileup | <= 2 | % | 0.5554 | 0.8751 | 0.08312 | 0.6534 | schematic |
+| threshold_spread | <= 250 | e- rms | 135.4 (sigma of 20) | - | - | - | schematic |
+| power | <= 1.8 | mW | 1.138 | - | - | - | schematic |
+| threshold_spread_untrimmed (stretch) | none | e- rms | 1534 (sigma of 20) | - | - | - | schematic |
+| enc_no_leakage (stretch) | <= 350 | e- rms | 342.2 | 380.5 | 339.3 | 314.4 | schematic |
+| count_loss (stretch) | <= 5 | % | 3.7 | 4.65 | 4.55 | 3.05 | model, fitted to the schematic |
+| function_typical | <= 0 | wrong outcomes | 0 | - | - | - | schematic |
+| function | <= 0 | wrong outcomes | 0 (3 samples) | - | - | - | schematic |
+| peaking | >= 450 and <= 550 | ns | 488.8 | - | - | - | schematic |
+| stability | >= 60 | degrees | 85.76 | 86.04 | 86.42 | 86.08 | schematic |
+| startup | <= 5000 | us | 1342 | 1734 | 2943 | 1071 | schematic |
+| model_agreement | <= 3 | % | 0.6507 | 0.5525 | 0.5004 | 0.9611 | model, fitted to the schematic |
+| logic_bench | <= 0 | failed checks | 0 | - | - | - | RTL in Icarus |
+| logic_reset | <= 0 | outputs | 0 | - | - | - | RTL in Icarus |
+| flow_violations | <= 0 | violations | 0 | - | - | - | flow on sky130_fd_sc_hd |
+| slack_setup_slow | >= 0 | ns | 8.975 | - | - | - | flow on sky130_fd_sc_hd |
+| slack_hold_slow | >= 0 | ns | 0.222 | - | - | - | flow on sky130_fd_sc_hd |
+| slack_setup_fast | >= 0 | ns | 9.702 | - | - | - | flow on sky130_fd_sc_hd |
+| slack_hold_fast | >= 0 | ns | 0.102 | - | - | - | flow on sky130_fd_sc_hd |
+<!-- end of results -->
+
+The largest noise contributions at 20 nA are listed in the design notes (section 0) for tt and
+ss_hot.
+
+The shaped pulses of 1 to 10 fC at typical are shown below. Without pole-zero cancellation each
+pulse undershoots by about 20% of its height, recovering with the charge amplifier's 4.5 us decay.
+
+![Shaped pulses](pulses.png)
+
+A 100 fC hit saturates the shaper and is discharged in about 12 us; a 10 fC hit 30 us later peaks
+within 0.6% of its isolated height at typical and 0.9% at worst (pile-up row).
+
+![Pile-up](pileup.png)
+
+Both plots are generated by `make plots` (`brisk.plots`) from a transient of the schematic at tt
+with 20 nA of leakage.
+
+Recorded runs outside CI (`make records`) add the following. Leakage from 0 to 45 nA (1.5 times
+IKRUM) moves CSAOUT by 6 mV and the 4 fC peak by 0.03% (`runs/leakage.txt`). At three crossings
+of the corners (ss with low passives at 70 C and 1.7 V, ff with high passives at 0 C and 1.9 V, ff
+with low passives at 70 C and 1.7 V) the channel trims and counts without error, and ENC (at most
+535 e-), pile-up, stability and supply rejection stay within their limits (`runs/crossings.txt`).
+
+## 5. Area
+
+The core is not drawn yet. The device areas of the schematic add up to about 13,600 um2 of MOS
+gate (most of it decoupling and integrating capacitance: 16 pF on the integrating node, about 30 pF
+on the fold source's gate line), 1,600 um2 of MIM and 3,100 um2 of poly resistor, about 18,300 um2
+in all before wiring.
+
+## 6. Limits of this release
+
+The ENC row is judged on the schematic; the specification asks for it with the extracted core.
+The comparator's delay exceeds 50 ns at 0.9 V input common mode at both ss corners. At the crossing
+of ff transistors, low passives, 70 C and 1.7 V, M2 is 41 mV short of saturation at rest. The open
+items are listed in `signoff/pending`.
