@@ -94,8 +94,8 @@ scipy and pytest. It also needs `signoff`, the project's sign-off command (`sign
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-A whole CI run took about 22 minutes on 8 cores, 18 of them in the analog rows (the trim bench's
-20 mismatch samples take the longest).
+A whole CI run took about 27 minutes on 8 cores, 18 of them in the analog rows (the trim bench's
+20 mismatch samples take the longest) and 7 in the planted faults.
 
 ## 4. Layout of the repository
 
