@@ -15,5 +15,5 @@ recorded run that covers it. A finding whose cover is not built yet says so.
 | R5 | Leakage as an ngspice current source makes no noise in `.noise` | high | the sensor model carries 2qI_L through a reverse-biased diode copied into IN | pytest known-answer test of the sensor model at 27 C and 70 C; row `enc` |
 | R6 | Noise-free transients hide coin-toss trim decisions and comparator chatter | medium | row kept noise-free as specified; hysteresis sized against SHOUT noise; "below" hit at 0.8 fC | recorded noisy-trim run (`make noisy-trim`, `runs/noisy_trim.txt`): eight searches each at n_inj 1 and 7 with a seeded noise current of the channel's ENC at IN give a code spread of 0.93 and 0.74 LSB (417 and 335 e-), against 135 e- noise-free; row `function` |
 | R7 | Low-pass memory after 100 fC, cold start, unbonded ringing, leakage above I_K | low | no pseudo-resistor; slow loop bounded by the pile-up row | rows `pileup` and `startup`; the stability bench prints the unbonded phase margin (71 to 72 degrees); recorded run `runs/leakage.txt` (leakage 0 to 45 nA, 1.5 I_K: CSAOUT moves 6 mV, the 4 fC peak 0.03%) |
-| S1 | Leakage unbalances the classic pair: at I_K = 30 nA and I_L = 20 nA CSAOUT rests 0.32 V below VREFK and M2's gate would need about -0.02 V | high | M2's current is compared with a fixed I_K/2 on an integrating node that drives M4, so the pair stays balanced at any leakage and M4 sinks I_K/2 + I_L; ENC budget redone with that current | row `gain_change`; the leak bench prints the CSAOUT baseline shift between 0 and 20 nA (-3 to -7 mV at every corner) |
+| S1 | Leakage unbalances the classic pair: at I_K = 30 nA and I_L = 20 nA CSAOUT rests 0.32 V below VREFK and M2's gate would need about -0.02 V | high | M2's current is compared with a fixed I_K/2 on an integrating node that drives M4, so the pair stays balanced at any leakage and M4 sinks I_K/2 + I_L; ENC budget redone with that current | row `gain_change`; the leak bench prints the CSAOUT baseline shift between 0 and 20 nA (-2.7 to -2.9 mV at tt over three mismatch samples) |
 | S2 | A tail gate decoupled to VSS turns VDD ripple into input charge (about 210 e- per mV) | high | the PMOS tail's gate is decoupled to VDD; VREFK and the follower bias stay decoupled to VSS | project row `supply_rejection` (VDD ripple at SHOUT in electrons per mV, at most 100) at every corner; the planted fault `tail_gate_to_vss.patch`, the same slip, fails that row |
