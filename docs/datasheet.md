@@ -46,8 +46,9 @@ its Vgs and supply ripple puts no charge into the strip capacitance. A hit of ch
 fall by Q/Cf, 6.7 mV/fC. The Krummenacher pair returns it with a decay time of about 4.5 us at
 typical; a large hit is discharged at 7 to 12 nA. The leakage is sunk by M4, whose gate is the
 integrating node; CSAOUT rests at VREFK (1.02 V at typical) within about 5 mV at any leakage up to
-20 nA. IKRUM must exceed nothing for leakage handling, but sets the discharge rate and the
-feedback noise: the rows are met at 30 nA.
+20 nA. The leakage that can be sunk does not depend on IKRUM, because M4 takes it through the
+integrating node (45 nA was recorded). IKRUM sets the discharge rate and the feedback noise, and
+the rows are met at 30 nA.
 
 ### 3.2 Shaper and comparator
 
