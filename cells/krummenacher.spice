@@ -75,6 +75,7 @@ XM2a    INTEG    SHIFTFB  m2_1     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20
 XM2b    m2_1     SHIFTFB  m2_2     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
 XM2c    m2_2     SHIFTFB  m2_3     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
 XM2d    m2_3     SHIFTFB  TAIL     TAIL sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 m=1
+
 * integrator
 * 16 pF gate area: slow time constant C/g_m4 near 80 us at 20 nA
 XCI     VSS      INTEG    VSS      VSS  sky130_fd_pr__nfet_01v8      w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 m=5
