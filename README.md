@@ -90,7 +90,7 @@ make test             # builds, runs pytest, then signoff run on each configurat
 The project needs these tools where the machine has them: ngspice 45 with XSPICE and d_cosim,
 Verilator, Icarus Verilog, OpenVAF, Yosys with read_slang, OpenROAD-flow-scripts (`$FLOW_HOME`),
 Magic and Netgen later for the drawn core, the sky130A kit (`$PDK_ROOT`), and Python 3.11 with numpy,
-scipy and pytest. It also needs `signoff`, the project's sign-off command (`signoff help`). Its last
+scipy and pytest (matplotlib too for `make plots`, which CI does not run). It also needs `signoff`, the project's sign-off command (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
