@@ -16,7 +16,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # point that fell back to a transient one is among them.
 FAILURES = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                       r"cannot open shared library|message: .*(failed to|cannot open|mismatched)|"
-                      r"transient op started|no such vector|measure .* failed|out of interval|is not available",
+                      r"transient op started|no such vector|measure .* failed|out of interval|is not available|"
+                      r"iteration limit reached|transient solution failed|failed to load",
                       re.IGNORECASE | re.MULTILINE)
 
 
@@ -24,16 +25,26 @@ class MeasurementError(Exception):
     """A bench's output is missing, garbled or cannot give the figure."""
 
 
-def run_ngspice(deck, text):
-    """Write the deck and run it in its folder; the log's path, or MeasurementError on any failure."""
+def run_ngspice(deck, text, env=None):
+    """Write the deck and run it in its folder; the log's path, or MeasurementError on any failure.
+
+    The error names the first failing line of the log, whole, with its number."""
     deck = Path(deck)
     deck.write_text(text)
     log = deck.with_suffix(".log")
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=deck.parent)
-    found = FAILURES.search(log.read_text(errors="replace"))
-    if done.returncode or found:
-        raise MeasurementError(f"ngspice failed in {deck.stem} ({found[0] if found else f'exit {done.returncode}'}); see {log}")
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=deck.parent,
+                              env=env)
+    text = log.read_text(errors="replace")
+    found = FAILURES.search(text)
+    if found:
+        number = text.count("\n", 0, found.start()) + 1
+        start = text.rfind("\n", 0, found.start()) + 1
+        end = text.find("\n", found.end())
+        line = text[start:end if end >= 0 else len(text)].strip()
+        raise MeasurementError(f"ngspice failed in {deck.stem} (log line {number}: {line[:300]}); see {log}")
+    if done.returncode:
+        raise MeasurementError(f"ngspice failed in {deck.stem} (exit {done.returncode}); see {log}")
     return log
 
 

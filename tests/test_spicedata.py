@@ -4,7 +4,7 @@
 import pytest
 
 from brisk.post_linearity import main as linearity_main
-from brisk.spicedata import MeasurementError, log_values, read_table
+from brisk.spicedata import FAILURES, MeasurementError, log_values, read_table, run_ngspice
 
 
 def test_table_reads_numbers(tmp_path):
@@ -52,3 +52,38 @@ def test_linearity_post_fails_on_a_missing_peak(tmp_path):
     (tmp_path / "run.log").write_text("peak_1fc = 0.02\n")
     with pytest.raises(MeasurementError):
         linearity_main(tmp_path)
+
+
+RUN_DECK = """* run_ngspice check
+R1 a 0 1k
+V1 a 0 1
+.control
+op
+print v(a)
+{extra}
+.endc
+.end
+"""
+
+
+def test_run_ngspice_returns_the_log_of_a_clean_run(tmp_path):
+    log = run_ngspice(tmp_path / "clean.sp", RUN_DECK.format(extra=""))
+    assert log_values(log, ["v(a)"]) == {"v(a)": 1.0}
+
+
+def test_run_ngspice_names_the_first_failing_line(tmp_path):
+    deck = RUN_DECK.format(extra='echo "Error: planted first"\necho "Error: planted second"')
+    with pytest.raises(MeasurementError) as raised:
+        run_ngspice(tmp_path / "planted.sp", deck)
+    message = str(raised.value)
+    assert "Error: planted first" in message and "second" not in message
+    number = int(message.split("log line ")[1].split(":")[0])
+    lines = (tmp_path / "planted.log").read_text().splitlines()
+    assert lines[number - 1].strip() == "Error: planted first"
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: iteration limit reached", "Transient solution failed -",
+                                  "d_cosim failed to load simulation binary.",
+                                  "Cannot open shared library /x/trim_fsm_cosim.so: no such file"])
+def test_failed_operating_points_and_libraries_are_recognised(line):
+    assert FAILURES.search(f"Circuit: x\n{line}\nNo. of Data Rows : 10\n")
