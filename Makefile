@@ -73,18 +73,26 @@ noise-cal:
 	grep -E '_factor|_en_' runs/device_noise.log >> runs/device_noise.txt
 
 
-# d_cosim model, built by ngspice's vlnggen script with Verilator.
-# vlnggen names its library after the first argument ending in .v and
-# writes a bare ".so" for *.sv names, so the wrapper goes in through a .v
-# link (Verilator reads every file as SystemVerilog).
+# d_cosim model: Verilator compiles the trim logic with the project's own
+# shim (cosim/trim_fsm_shim.cpp says why it is not vlnggen's), and the objects
+# are linked into the library that d_cosim loads. The shim reads ngspice's
+# cosim.h and cmtypes.h where ngspice installs them.
+VERILATOR       ?= verilator
+NGSPICE_INCLUDE ?= $(abspath $(dir $(shell command -v $(NGSPICE)))/../share/ngspice/scripts/src)
+COSIM_SHIM      := cosim/trim_fsm_shim.cpp
+COSIM_OBJ       := $(COSIM_DIR)/obj
+
 cosim: $(COSIM_LIB)
 
-$(COSIM_LIB): $(RTL)
+$(COSIM_LIB): $(RTL) $(COSIM_SHIM)
 	rm -rf $(COSIM_DIR)
 	mkdir -p $(COSIM_DIR)
-	ln -s $(abspath rtl/$(COSIM_TOP).sv) $(COSIM_DIR)/$(COSIM_TOP).v
-	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- $(VERILATOR_FLAGS) \
-	    $(COSIM_TOP).v $(abspath $(filter-out rtl/$(COSIM_TOP).sv,$(RTL)))
+	test -f $(NGSPICE_INCLUDE)/ngspice/cosim.h || { echo "cosim: no ngspice/cosim.h under $(NGSPICE_INCLUDE)" >&2; exit 1; }
+	$(VERILATOR) --cc --exe --build -j 1 --Mdir $(COSIM_OBJ) $(VERILATOR_FLAGS) \
+	    -CFLAGS -fPIC -CFLAGS -I$(NGSPICE_INCLUDE) \
+	    $(abspath $(RTL)) $(abspath $(COSIM_SHIM))
+	g++ -shared -o $@ $(COSIM_OBJ)/trim_fsm_shim.o $(COSIM_OBJ)/verilated.o \
+	    $(COSIM_OBJ)/verilated_threads.o $(COSIM_OBJ)/V$(COSIM_TOP)__ALL.a -pthread -latomic
 	test -f $@
 
 # Trim logic: Icarus benches, and the stock OpenROAD flow on sky130hd

@@ -11,7 +11,6 @@
 
 .param ninj   = 1
 .param tstart = 2u
-.param tpark  = 1
 .param ninj2  = {floor(ninj/4)}
 .param ninj1  = {floor(ninj/2) - 2*floor(ninj/4)}
 .param ninj0  = {ninj - 2*floor(ninj/2)}
@@ -25,24 +24,22 @@ Vstart   start_s  0        pwl(0 0 {tstart} 0 {tstart+2n} {vdd} {tstart+300n} {v
 Vninj2   ninj2_s  0        {ninj2*vdd}
 Vninj1   ninj1_s  0        {ninj1*vdd}
 Vninj0   ninj0_s  0        {ninj0*vdd}
-Vpark    park_s   0        pwl(0 0 {tpark} 0 {tpark+2n} {vdd})
 Rrst     rstn_s   rstn_a   100
 Rstart   start_s  start_a  100
 Rninj2   ninj2_s  ninj2_a  100
 Rninj1   ninj1_s  ninj1_a  100
 Rninj0   ninj0_s  ninj0_a  100
-Rpark    park_s   park_a   100
 
 * into the digital domain
-Actl     [park_a rstn_a start_a]   [park_d rstn_d start_d]    to_digital
+Actl     [rstn_a start_a]          [rstn_d start_d]           to_digital
 Aninj    [ninj2_a ninj1_a ninj0_a] [ninj2_d ninj1_d ninj0_d]  to_digital
 Acomp    [OUT]                     [comp_d]                   to_digital
 .model to_digital adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=100p fall_delay=100p)
 
-* trim logic: din = {park, comp, n_inj[2:0], start, rst_n, clk}, dout = {done, busy, trim[4:0], tp}
-* A bench that resets and runs again raises park (tpark) just before each
-* run ends: see the wrapper, trim_fsm_cosim.sv.
-Afsm     [park_d comp_d ninj2_d ninj1_d ninj0_d start_d rstn_d clk_d]
+* trim logic: din = {comp, n_inj[2:0], start, rst_n, clk}, dout = {done, busy, trim[4:0], tp}
+* The library is the Verilated logic with the project's shim (cosim/), which
+* starts every instance afresh, so a bench may reset and run again.
+Afsm     [comp_d ninj2_d ninj1_d ninj0_d start_d rstn_d clk_d]
 +        [done_d busy_d trim4_d trim3_d trim2_d trim1_d trim0_d tp_d] trim_logic
 .model trim_logic d_cosim(simulation="$ROOT/build/cosim/trim_fsm_cosim.so" delay=300p)
 

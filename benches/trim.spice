@@ -29,7 +29,6 @@ let half = const.vdd_val / 2
 set half = "$&half"
 
 * code reached by the search
-alterparam tpark = 60.9u
 reset
 tran 10n 61u 0 20n
 meas tran done_level find v(done) at=60u
@@ -48,7 +47,6 @@ set code = "$&code"
 * bisection at the code reached
 set lo = 1.0e-15
 set hi = 3.0e-15
-alterparam tpark = 67.9u
 repeat 8
   let mid = ($lo + $hi) / 2
   set mid = "$&mid"
@@ -77,7 +75,6 @@ print threshold_e
 * bisection at code 16: the search never starts
 alterparam tstart = 1
 alterparam thit = 5u
-alterparam tpark = 10.9u
 set lo = 0.4e-15
 set hi = 4.4e-15
 repeat 8

@@ -87,8 +87,8 @@ make test             # builds, runs pytest, then signoff run on each configurat
 (`signoff sim`), printing its figures. `make records` repeats the recorded runs outside CI
 (`runs/`), and `make noise-cal` the one-device noise factors.
 
-The project needs these tools where the machine has them: ngspice 45 with XSPICE and d_cosim,
-Verilator, Icarus Verilog, OpenVAF, Yosys with read_slang, OpenROAD-flow-scripts (`$FLOW_HOME`),
+The project needs these tools where the machine has them: ngspice 45 with XSPICE and d_cosim
+(and its cosim.h), Verilator, g++, Icarus Verilog, OpenVAF, Yosys with read_slang, OpenROAD-flow-scripts (`$FLOW_HOME`),
 Magic and Netgen later for the drawn core, the sky130A kit (`$PDK_ROOT`), and Python 3.11 with numpy,
 scipy and pytest (matplotlib too for `make plots`, which CI does not run). It also needs `signoff`, the project's sign-off command (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -103,6 +103,7 @@ A whole CI run took about 27 minutes on 8 cores, 18 of them in the analog rows (
 |---|---|
 | `cells/` | one SPICE subcircuit a block, sizes explained beside the devices |
 | `rtl/` | the trim state machine and its d_cosim wrapper |
+| `cosim/` | the shim that joins the Verilated trim logic to ngspice's d_cosim |
 | `benches/` | ngspice benches of the rows, the sensor model and the shared pin drivers |
 | `brisk/` | measurements and command benches (Python) |
 | `model/` | the Verilog-A model of the charge amplifier, feedback and shaper |

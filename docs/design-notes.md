@@ -121,17 +121,34 @@ total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
 
 1. **vlnggen names its library only after a `.v` argument** and writes a hidden `.so` for `.sv`
    sources; it also exits 0 when it fails. The Makefile passes the wrapper through a `.v` link and
-   checks that the library exists.
+   checks that the library exists. (vlnggen is no longer used: item 5.)
 2. **`>` in ngspice's control language is an output redirect**, so `let code = 16*(t4 > 0.9)` failed.
    The benches use `gt`, `lt` and `ne`.
 3. **The whole-channel transient ran three times slower with an analog clock** (170 s against 54 s
    for the function bench at tt): each 10 MHz edge was a breakpoint. The clock reaches only the
    logic model, so it is now made in the digital domain.
-4. **After a reset the trim pins came up at 0 instead of code 16.** ngspice's Verilator shim keeps
-   the outputs it last sent in a static table and sends only changes, so an output that was 1 at
-   the end of one run is never sent again in the next, whose digital nodes start at 0. The d_cosim
-   wrapper has a `park` input that zeroes every output; the trim bench raises it at the end of each
-   run. The bench also checks that each repeated search reaches the same code.
+4. **After a reset the trim pins came up at 0 instead of code 16.** The shim that ngspice's vlnggen
+   script compiles keeps the outputs it last sent in a static table and sends only changes, so an
+   output that was 1 at the end of one run is never sent again in the next, whose digital nodes
+   start at 0. The first fix was a `park` input on the d_cosim wrapper that zeroed every output at
+   the end of each run; item 5 replaced it.
+5. **The trim bench failed on one mismatch sample in CI, and not here.** CI stopped at tt sample 20
+   with an error line in the trim log; the same sample ran clean here seven times, and with the
+   environment, temperature and tolerances nudged. Valgrind on the logic alone found conditional
+   jumps on uninitialised memory in d_cosim: it keeps its own copy of the outputs in event storage
+   that it never initialises, and passes a report on only when it differs from that copy. Where
+   stale memory there reads ONE, an output's first rise is swallowed and its node stays at 0: with
+   a test helper that makes the memory realloc adds read as ONE (tests/cosim/stale_realloc.c), the
+   vlnggen shim came up at code 0 instead of 16. What the storage holds depends on the heap's
+   history, which the deck's paths and the sample change. CI's trim log was not kept, so this
+   cause is inferred from these runs, not read from that log. The vlnggen shim also frees its
+   VerilatedContext while the model still points to it. Fix: the project's own shim,
+   cosim/trim_fsm_shim.cpp, with a record per instance, the context kept as long as the model,
+   and a first step that reports every bit as ZERO so that d_cosim's copy matches its nodes before
+   the model's values follow. `park` is gone. tests/test_cosim.py runs the logic alone, a search
+   to code 31, a reset and a search to code 0, plain and with the helper at two alignments; the
+   vlnggen shim fails it. The benches' failure messages (brisk.spicedata) now name the whole first
+   failing log line, so the next such stop says what it saw.
 
 ## 5. Model
 
