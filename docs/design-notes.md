@@ -140,8 +140,9 @@ total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
    stale memory there reads ONE, an output's first rise is swallowed and its node stays at 0: with
    a test helper that makes the memory realloc adds read as ONE (tests/cosim/stale_realloc.c), the
    vlnggen shim came up at code 0 instead of 16. What the storage holds depends on the heap's
-   history, which the deck's paths and the sample change. CI's trim log was not kept, so this
-   cause is inferred from these runs, not read from that log. The vlnggen shim also frees its
+   history, which the deck's paths and the sample change. In a clone at the folder CI uses, the
+   vlnggen library failed the same sample: in the fifth repeated search trim1 never rose (code 13
+   against 15). The new shim gives code 15 there and the same thresholds as here. The vlnggen shim also frees its
    VerilatedContext while the model still points to it. Fix: the project's own shim,
    cosim/trim_fsm_shim.cpp, with a record per instance, the context kept as long as the model,
    and a first step that reports every bit as ZERO so that d_cosim's copy matches its nodes before
