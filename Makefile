@@ -14,7 +14,7 @@ VERILATOR_FLAGS := --top-module $(COSIM_TOP) -Wall
 # Yosys's abc hangs where TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: all build test pytest signoff results records noisy-trim plots noise-cal cosim clean
+.PHONY: all build test pending pytest signoff results records noisy-trim plots noise-cal cosim clean
 
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
@@ -26,8 +26,12 @@ all: build
 
 build: cosim model
 
-# Unit tests, then every sign-off configuration
-test: build pytest signoff
+# The open items, unit tests, then every sign-off configuration
+test: build pending pytest signoff
+
+pending:
+	@echo "Open items (signoff/pending): parts not built yet, figures not met, faults found in files the project does not change"
+	@awk '!/^#/ && NF' signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
