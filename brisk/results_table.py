@@ -18,7 +18,7 @@ SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "flow on sky130_f
 
 
 def rows(config):
-    """(name, limit text, unit, stretch, corners, source) of every [[spec]] row in the configuration and its includes."""
+    """(name, limit text, unit, stretch, corners, source, bench) of every [[spec]] row in the configuration and its includes."""
     found, todo = [], [Path(config)]
     while todo:
         data = tomllib.loads(todo.pop(0).read_text())
@@ -27,9 +27,12 @@ def rows(config):
         for row in data.get("spec", []):
             bounds = [f"{word} {row[key]:g}" for key, word in (("min", ">="), ("max", "<=")) if key in row]
             corners = row.get("corners") or (["tt"] if row.get("samples") else list(CORNERS))
-            source = SOURCES.get(row.get("figure", "").split(".")[0], "")
+            bench = row.get("figure", "").split(".")[0]
+            if not bench:
+                raise MeasurementError(f"row {row['name']} in {config} names no figure")
+            source = SOURCES.get(bench, "")
             found.append((row["name"], " and ".join(bounds) or "none", row.get("unit", ""), row.get("stretch", False),
-                          corners, source))
+                          corners, source, bench))
     return found
 
 
@@ -62,8 +65,8 @@ def cell(entries, worst):
 
 def table(config, values_csv):
     measured = values(values_csv)
-    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | from |", "|---" * (len(CORNERS) + 4) + "|"]
-    for name, limit, unit, stretch, corners, source in rows(config):
+    lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | from | run |", "|---" * (len(CORNERS) + 5) + "|"]
+    for name, limit, unit, stretch, corners, source, bench in rows(config):
         per = measured.get(name, {})
         worst = min if limit.startswith(">=") else max
         cells = []
@@ -79,7 +82,7 @@ def table(config, values_csv):
         netlists = sorted({netlist for items in per.values() for _, netlist in items}) or ["not measured"]
         origin = f"{source}, fitted to the schematic" if source == "model" else source or ", ".join(netlists)
         label = f"{name} (stretch)" if stretch else name
-        lines.append(f"| {label} | {limit} | {unit} | " + " | ".join(cells) + f" | {origin} |")
+        lines.append(f"| {label} | {limit} | {unit} | " + " | ".join(cells) + f" | {origin} | {bench} bench, sign-off run |")
     return "\n".join(lines)
 
 

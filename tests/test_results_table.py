@@ -74,3 +74,18 @@ def test_a_row_judged_at_typical_alone_shows_a_dash_elsewhere(tmp_path):
     config.write_text(LIMITS.replace('unit = "degrees"', 'unit = "degrees"\ncorners = ["tt"]'))
     stability = next(line for line in table(config, values).splitlines() if line.startswith("| stability"))
     assert "| 70 (3 samples) | - | - | - |" in stability
+
+
+def test_each_row_names_the_bench_that_made_it(tmp_path):
+    text = table(*write(tmp_path))
+    enc = next(line for line in text.splitlines() if line.startswith("| enc"))
+    stability = next(line for line in text.splitlines() if line.startswith("| stability"))
+    assert enc.endswith("| schematic | noise bench, sign-off run |")
+    assert stability.endswith("| schematic | stability bench, sign-off run |")
+
+
+def test_a_row_without_a_figure_fails(tmp_path):
+    config, values = write(tmp_path)
+    config.write_text(LIMITS.replace('figure = "stability.pm_deg"\n', ""))
+    with pytest.raises(MeasurementError):
+        table(config, values)
