@@ -8,10 +8,10 @@
 // Written for this project instead of the shim that ngspice's vlnggen script
 // compiles, for three reasons seen with that shim (design notes, Trim logic
 // in ngspice):
-//   1. It keeps the outputs it last sent in a static table. A second instance
-//      after a reset starts from the first one's outputs and sends only
-//      changes, so outputs that its digital nodes start at 0 were never sent.
-//      Here each instance has its own record.
+//   1. It keeps the outputs it last sent in a static table and sends only
+//      changes. After a reset, an output that ended the last run at 1 is
+//      never sent again, although its new digital node starts at 0. Here
+//      each instance has its own record.
 //   2. d_cosim keeps its own copy of the outputs in event storage that it
 //      never initialises, and passes a report on only when it differs from
 //      that copy (valgrind: conditional jumps on uninitialised memory in
