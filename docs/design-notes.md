@@ -75,7 +75,9 @@ total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
    and a wider tail keeps its own saturation under the higher tail node: 0.94% at ss_hot, and at
    least 94 mV of headroom at rest for every core device at ss_hot (`runs/headroom.txt`). At the
    crossing of ff transistors, low passives, 70 C and 1.7 V, M2's drain end is still 41 mV short of
-   saturation at rest, which makes the integrator slightly leaky. This is listed, not mended.
+   saturation at rest, which makes the integrator slightly leaky. It is not mended: every binding
+   row's bench except peaking meets its limit at the three crossings (`runs/crossings.txt`), and
+   peaking misses there because of the shaper's passives (Shaper, comparator and trim DAC, item 9).
 10. **The integrator's overshoot after a large hit** is about the hit's own charge on C_int, sunk by
    M4 over the slow time constant (60 to 80 us). Its effect on a 10 fC hit 30 us later is within
    the pile-up row at every corner; a cold start swings CSAOUT rail to rail for about a millisecond
@@ -116,6 +118,13 @@ total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
 8. **Comparator delay over 50 ns at 0.9 V input common mode at both ss corners** (scratch: 51.7 and
    54.4 ns). At the operating common mode, near 0.7 V, it is 49 ns at ss_hot. Not yet mended; the
    architecture's target, not a locked row.
+9. **Peaking outside 450 to 550 ns at the crossings** (`make crossings`, function bench): 379.7 ns
+   at ss_hot_lowrc, 403.7 ns at ff_hot and 617 ns at ff_cold_highrc, against 488.8 ns at tt. The
+   shaper's time constants are products of res_high_po and MIM values, so they follow the
+   passives' corners, and the crossings combine both extremes. The row is judged at tt, so this is
+   not a sign-off miss, but a strip detector would see the peaking time move. A trimmed or
+   replica-tuned shaper resistor would hold it; it is not built, and the case is listed in
+   signoff/pending.
 
 ## 4. Trim logic in ngspice
 

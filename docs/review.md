@@ -9,8 +9,8 @@ recorded run that covers it. A finding whose cover is not built yet says so.
 | finding | failing case | severity | change | covered by |
 |---|---|---|---|---|
 | R1 | Textbook MOS noise and the typical shaping time gave an ENC budget 20% low at ss_hot | high | budget rebuilt from the kit's noise factor at tt and ss_hot; feedback devices at large overdrive; decoupled references | row `enc` at every corner, with contributions by device printed by the noise bench; recorded run `make noise-cal` (one-device noise factors at tt and ss_hot) |
-| R2 | The NMOS Krummenacher stack did not fit under IN at I_K = 40 nA | high | PMOS pair on a PMOS tail behind NMOS followers; only M4 sits under IN | row `pileup` with 20 nA; recorded headroom run (`make records`, `runs/headroom.txt`): Vds - Vdsat of every core device at rest and at the deepest point of a 100 fC hit, at every corner and the ff, 70 C, 1.7 V crossing, where M2 is 41 mV short at rest (listed) |
-| R3 | A shaper sized for a step peaks at about 410 ns on the decaying CSA output | high | shaper time constants set from the measured CSA decay; a 4 fC hit in the function train | rows `peaking` and `function` |
+| R2 | The NMOS Krummenacher stack did not fit under IN at I_K = 40 nA | high | PMOS pair on a PMOS tail behind NMOS followers; only M4 sits under IN | row `pileup` with 20 nA; recorded headroom run (`make records`, `runs/headroom.txt`): Vds - Vdsat of every core device at rest and at the deepest point of a 100 fC hit, at every corner and the ff, 70 C, 1.7 V crossing, where M2 is 41 mV short at rest (design notes, Core, item 9; no row fails there: `runs/crossings.txt`) |
+| R3 | A shaper sized for a step peaks at about 410 ns on the decaying CSA output | high | shaper time constants set from the measured CSA decay; a 4 fC hit in the function train | rows `peaking` and `function`; at the three crossings (`make crossings`, `runs/crossings.txt`) peaking is 380 to 617 ns, outside the row, and is listed in signoff/pending |
 | R4 | A one-sided trim DAC left code 16 away from the global threshold | high | a fixed 16-LSB opposing source; bipolar range of about 4 sigma | the trim bench prints the code reached; the function bench prints the code reached at tt without mismatch; row `threshold_spread` |
 | R5 | Leakage as an ngspice current source makes no noise in `.noise` | high | the sensor model carries 2qI_L through a reverse-biased diode copied into IN | pytest known-answer test of the sensor model at 27 C and 70 C; row `enc` |
 | R6 | Noise-free transients hide coin-toss trim decisions and comparator chatter | medium | row kept noise-free as specified; hysteresis sized against SHOUT noise; "below" hit at 0.8 fC | recorded noisy-trim run (`make noisy-trim`, `runs/noisy_trim.txt`): eight searches each at n_inj 1 and 7 with a seeded noise current of the channel's ENC at IN give a code spread of 0.93 and 0.74 LSB (417 and 335 e-), against 135 e- noise-free; row `function` |
