@@ -140,6 +140,8 @@ IKRUM) moves CSAOUT by 6 mV and the 4 fC peak by 0.03% (`runs/leakage.txt`). At 
 of the corners (ss with low passives at 70 C and 1.7 V, ff with high passives at 0 C and 1.9 V, ff
 with low passives at 70 C and 1.7 V) the channel trims and counts without error, and ENC (at most
 535 e-), pile-up, stability and supply rejection stay within their limits (`runs/crossings.txt`).
+The peaking time follows the shaper's resistors and capacitors there, from 380 to 617 ns, outside
+the 450 to 550 ns of its row, which is judged at typical (`make crossings`).
 
 ## 5. Area
 
@@ -152,5 +154,6 @@ in all before wiring.
 
 The ENC row is judged on the schematic; the specification asks for it with the extracted core.
 The comparator's delay exceeds 50 ns at 0.9 V input common mode at both ss corners. At the crossing
-of ff transistors, low passives, 70 C and 1.7 V, M2 is 41 mV short of saturation at rest. The open
-items are listed in `signoff/pending`.
+of ff transistors, low passives, 70 C and 1.7 V, M2 is 41 mV short of saturation at rest. The
+peaking time is not held against the passives' corners. The open items are listed in
+`signoff/pending`.
