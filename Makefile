@@ -43,7 +43,7 @@ signoff: build
 
 # README results table from the last sign-off run
 results:
-	$(PYTHON) -m brisk.results_table README.md docs/datasheet.md
+	$(PYTHON) -m brisk.results_table README.md doc/datasheet.md
 
 # Recorded runs outside CI; their printed figures are committed under runs/
 records:
@@ -77,7 +77,7 @@ noisy-trim:
 # Datasheet plots from a run at typical (needs matplotlib)
 plots:
 	$(SIGNOFF) sim runs/records.toml pulses --corner tt
-	$(PYTHON) -m brisk.plots build/signoff/records.sim.pulses/spec/pulses/tt docs
+	$(PYTHON) -m brisk.plots build/signoff/records.sim.pulses/spec/pulses/tt doc
 
 # One-device noise factors at tt and ss 70 C (a recorded run, not in CI)
 noise-cal:

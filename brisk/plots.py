@@ -15,7 +15,7 @@ HITS = ((1, 2e-6), (2, 32e-6), (4, 62e-6), (7, 92e-6), (10, 122e-6))
 PILEUP = (152e-6, 182e-6)
 
 
-def main(folder, out="docs"):
+def main(folder, out="doc"):
     time, shout, csaout, _ = read_table(Path(folder) / "pulses.txt", 4, min_rows=1000).T
     out = Path(out)
 
