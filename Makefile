@@ -14,20 +14,32 @@ VERILATOR_FLAGS := --top-module $(COSIM_TOP) -Wall
 # Yosys's abc hangs where TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: all build test pending pytest signoff results records crossings noisy-trim plots noise-cal cosim clean
+.PHONY: all deps build test pending pytest signoff results records crossings noisy-trim plots noise-cal cosim clean
 
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
 PYTHON     ?= python3
 
 # Build everything and run the whole channel at typical
-all: build
+all: deps build
 	$(SIGNOFF) sim signoff/channel.toml function noise power --corner tt --samples 0
+
+# Debian packages where a tool is missing, and the Python packages the
+# measurements import. The EDA tools and the kit come with the machine.
+deps:
+	@missing=""; for tool in g++ rsync patch; do \
+	    command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; \
+	done; \
+	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
+	@for tool in $(NGSPICE) $(VERILATOR) $(OPENVAF) iverilog yosys magic netgen $(SIGNOFF); do \
+	    command -v $$tool >/dev/null 2>&1 || { echo "deps: $$tool is not installed on this machine" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
 build: cosim model
 
 # The open items, unit tests, then every sign-off configuration
-test: build pending pytest signoff
+test: deps build pending pytest signoff
 
 pending:
 	@echo "Open items (signoff/pending): parts not built yet, figures not met, faults found in files the project does not change"
@@ -74,8 +86,9 @@ noisy-trim:
 	$(SIGNOFF) sim runs/records.toml noisy_trim --corner tt >> runs/noisy_trim.txt
 	cat build/signoff/records.sim.noisy_trim/spec/noisy_trim/tt/command.log >> runs/noisy_trim.txt
 
-# Datasheet plots from a run at typical (needs matplotlib)
-plots:
+# Datasheet plots from a run at typical
+plots: deps
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim runs/records.toml pulses --corner tt
 	$(PYTHON) -m brisk.plots build/signoff/records.sim.pulses/spec/pulses/tt doc
 
