@@ -125,6 +125,14 @@ total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
    not a sign-off miss, but a strip detector would see the peaking time move. A trimmed or
    replica-tuned shaper resistor would hold it; it is not built, and the case is listed in
    signoff/pending.
+10. **ENC read 1 to 3% low** with the noise bench's band cut at 200 MHz: 495 e- at tt against 503 e-
+    over 10 Hz to 10 GHz (noise bench, schematic). The shaper's output devices M5 and M6, with the
+    comparator's input pair and tail behind them, leave a white floor at SHOUT above the shaper
+    amplifier's loop bandwidth. It adds about 84 e- in quadrature above 200 MHz at tt (scratch run
+    of the same deck from 200 MHz to 10 GHz) and rolls off near 2 GHz, where SHOUT's load
+    capacitance takes it. Each octave adds under 1% on its way there, so the bench now integrates
+    the whole spectrum, 10 Hz to 10 GHz, and fails unless the last octave moves ENC by less than 1%
+    (it prints that move as doubling_e_pct, 0.04% at tt).
 
 ## 4. Trim logic in ngspice
 
