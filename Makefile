@@ -14,7 +14,7 @@ VERILATOR_FLAGS := --top-module $(COSIM_TOP) -Wall
 # Yosys's abc hangs where TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: all deps build test pending pytest signoff results records crossings noisy-trim plots noise-cal cosim clean
+.PHONY: all deps build test pending pytest signoff results compare records crossings noisy-trim plots noise-cal cosim clean
 
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
@@ -56,6 +56,19 @@ signoff: build
 # README results table from the last sign-off run
 results:
 	$(PYTHON) -m brisk.results_table README.md doc/datasheet.md
+
+# Main rows on the schematic and with the extracted core, from one commit, for
+# the datasheet. signoff sim exits 1 where a row is missed, which the table
+# shows; any other failure stops the target.
+COMPARE_BENCHES := noise function pileup power stability
+
+compare: build
+	set -e; for netlist in schematic extracted; do \
+	    flag=""; [ $$netlist = extracted ] || flag=--schematic; \
+	    $(SIGNOFF) sim signoff/channel.toml $(COMPARE_BENCHES) --samples 0 --corner tt,ss_hot,ss_cold,ff_cold $$flag \
+	        --out $(BUILD)/signoff/compare-$$netlist > $(BUILD)/compare-$$netlist.out || [ $$? -eq 1 ]; \
+	done
+	$(PYTHON) -m brisk.compare_table $(BUILD)/signoff/compare-schematic $(BUILD)/signoff/compare-extracted doc/datasheet.md
 
 # Recorded runs outside CI; their printed figures are committed under runs/
 records:
