@@ -77,28 +77,35 @@ will be judged again once the core is drawn.
 | slack_hold_fast | >= 0 | ns | 0.102 | - | - | - | flow on sky130_fd_sc_hd | flow bench, sign-off run |
 <!-- end of results -->
 
-## 3. Setting up and running
+## 3. Running
 
-Two commands set the project up and run it on a fresh machine of this kind:
+The main job runs the whole channel at typical. It installs what is missing first, builds the trim
+logic's model, the Verilog-A model and the core's layout, and prints the channel's figures
+(`signoff sim` of the function, noise and power benches):
 
 ```
-bash .ci/run          # installs what is missing, then runs the test command below
-make test             # builds, prints signoff/pending, runs pytest, then signoff run on each configuration
+make
 ```
 
-`make` alone builds the logic model and the Verilog-A model and runs the whole channel at typical
-(`signoff sim`), printing its figures. `make records` repeats the recorded runs outside CI
-(`runs/`), and `make noise-cal` the one-device noise factors.
+The tests print the open items of `signoff/pending`, run the measurement code's unit tests, then
+run `signoff run` on each configuration in `signoff/`. CI runs exactly this, through `.ci/run`:
+
+```
+make test
+```
+
+`make compare` runs the main rows on the schematic and with the extracted core for the datasheet,
+`make records` repeats the recorded runs outside CI (`runs/`), and `make noise-cal` the one-device
+noise factors.
 
 The project needs these tools where the machine has them: ngspice 45 with XSPICE and d_cosim
 (and its cosim.h), Verilator, g++, Icarus Verilog, OpenVAF, Yosys with read_slang, OpenROAD-flow-scripts (`$FLOW_HOME`),
-Magic and Netgen later for the drawn core, the sky130A kit (`$PDK_ROOT`), and Python 3.11 with numpy,
-scipy and pytest (matplotlib too for `make plots`, which CI does not run). It also needs `signoff`, the project's sign-off command (`signoff help`). Its last
+Magic and Netgen for the drawn core, the sky130A kit (`$PDK_ROOT`), and Python 3.11 with numpy,
+scipy and pytest (matplotlib too for `make plots`, which installs it). `make` installs the Python
+packages and any missing Debian packages it uses, and stops with a message where an EDA tool is
+missing. It also needs `signoff`, the project's sign-off command (`signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
-
-A whole CI run took about 25 minutes on 8 cores, 17 of them in the analog rows (the trim bench's
-20 mismatch samples take the longest) and 7 in the planted faults.
 
 ## 4. Layout of the repository
 
@@ -114,4 +121,4 @@ A whole CI run took about 25 minutes on 8 cores, 17 of them in the analog rows (
 | `tests/` | pytest tests, the logic's Icarus benches, planted faults |
 | `signoff/` | the sign-off configuration, its locked limits and the pending list |
 | `runs/` | recorded runs outside CI and their results |
-| `docs/` | the design review record and the design notes |
+| `doc/` | the datasheet, the design review record and the design notes |
