@@ -14,7 +14,7 @@ VERILATOR_FLAGS := --top-module $(COSIM_TOP) -Wall
 # Yosys's abc hangs where TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: all build test pending pytest signoff results records crossings noisy-trim plots noise-cal cosim clean
+.PHONY: all build test pending pytest signoff results records crossings noisy-trim plots noise-cal cosim clean layout layout-png
 
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
@@ -24,7 +24,7 @@ PYTHON     ?= python3
 all: build
 	$(SIGNOFF) sim signoff/channel.toml function noise power --corner tt --samples 0
 
-build: cosim model
+build: cosim model layout
 
 # The open items, unit tests, then every sign-off configuration
 test: build pending pytest signoff
@@ -134,3 +134,24 @@ model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/channel.va
 	mkdir -p $(MODEL_DIR)
 	$(OPENVAF) model/channel.va -o $@
+
+# Drawn core: Magic with the kit's device generators writes build/layout/*.mag.
+# Magic exits 0 after a script error, so the saved core.mag is the test.
+MAGIC       ?= magic
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR  := $(BUILD)/layout
+
+layout:
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
+	    || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	test -f $(LAYOUT_DIR)/core.mag || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+
+# Picture of the drawn core, committed as doc/core_layout.png (KLayout's Python module)
+PYTHON_EXE  ?= python3
+
+layout-png: layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/gds.tcl < /dev/null > $(LAYOUT_DIR)/gds.log 2>&1
+	test -f $(LAYOUT_DIR)/core.gds
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/core.gds doc/core_layout.png --cell core

@@ -23,19 +23,26 @@ def loop(folder, name):
     return phase_margin(voltage[:, 0], double_injection(vx, vy, into_y))
 
 
-def main(folder):
+def main(folder, loops=("csa", "shaper", "unbonded")):
+    """Print each named loop's crossover and margin, and the least bonded margin."""
     folder = Path(folder)
-    csa_hz, csa_deg = loop(folder, "csa")
-    shaper_hz, shaper_deg = loop(folder, "shaper")
-    unbonded_hz, unbonded_deg = loop(folder, "unbonded")
-    print(f"csa_crossover_mhz = {csa_hz / 1e6:.6g}")
-    print(f"pm_csa_deg = {csa_deg:.6g}")
-    print(f"shaper_crossover_mhz = {shaper_hz / 1e6:.6g}")
-    print(f"pm_shaper_deg = {shaper_deg:.6g}")
-    print(f"unbonded_crossover_mhz = {unbonded_hz / 1e6:.6g}")
-    print(f"pm_unbonded_deg = {unbonded_deg:.6g}")
-    print(f"pm_deg = {min(csa_deg, shaper_deg):.6g}")
+    if not loops:
+        raise MeasurementError("no loop named")
+    margins = {}
+    for name in loops:
+        hz, deg = loop(folder, name)
+        print(f"{name}_crossover_mhz = {hz / 1e6:.6g}")
+        print(f"pm_{name}_deg = {deg:.6g}")
+        margins[name] = deg
+    bonded = [deg for name, deg in margins.items() if name != "unbonded"]
+    if bonded:
+        print(f"pm_deg = {min(bonded):.6g}")
 
 
 if __name__ == "__main__":
-    command_line(main, os.environ.get("SIGNOFF_DIR") or sys.argv[1])
+    # arguments: the loops to read (default: all three of the channel's bench)
+    names = tuple(sys.argv[1:]) or ("csa", "shaper", "unbonded")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("post_stability: SIGNOFF_DIR is not set")
+    command_line(main, folder, names)

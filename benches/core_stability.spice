@@ -1,0 +1,55 @@
+* Brisk-Strip core stability bench: charge-amplifier loop gain on the core alone
+*-------------------------------------------------------------------------------
+* core_stability.spice  Loop gain between CSAOUT and FB, core loaded as in the channel
+*-------------------------------------------------------------------------------
+* The probe of the channel's stability bench sits between the core's CSAOUT
+* and FB ports. The bias block and the shaper are the channel's, from their
+* schematics, so the core sees its own bias lines and the shaper's input.
+* brisk.post_stability computes the margin from the two AC runs.
+
+.include sensor.spice
+.include ../cells/bias.spice
+.include ../cells/shaper.spice
+
+.param csa_v = 0
+.param csa_i = 0
+
+* supply and pins, as in the channel's benches
+Vsupply     VDD    0      {vdd}
+Iibias      VDD    IBIAS  dc 5u
+Iikrum      VDD    IKRUM  dc 30n
+Vvref       vrefs  0      dc 0.7
+Rvref       vrefs  VREF   1k
+
+* the core between its bias block, the sensor and the shaper
+Xbias       IBIAS  VREFK  IBCSA  IBSH   IBCMP  IBDAC  VDD    0      bias
+Xcore       IN     CSAO   CSAX   VREFK  IKRUM  IBCSA  VDD    0      core
+Xshaper     CSAX   SHOUT  SHOUT  VREF   IBSH   VDD    0      shaper
+Xsensor     IN     0      sensor il=20n cdet=5p
+
+* wire estimates between blocks, as in the channel
+Cwin        IN     0      60f
+Cwcsa       CSAX   0      20f
+Cwvrefk     VREFK  0      10f
+
+* probe
+Vcsa        CSAO   CSAX   dc 0 ac {csa_v}
+Icsa        0      CSAX   dc 0 ac {csa_i}
+
+.control
+set num_threads=1
+set noaskquit
+set wr_singlescale
+
+alterparam csa_v = 1
+reset
+ac dec 40 1 1g
+wrdata csa_voltage.txt v(csax) v(csao)
+
+alterparam csa_v = 0
+alterparam csa_i = 1
+reset
+ac dec 40 1 1g
+wrdata csa_current.txt i(vcsa)
+.endc
+.end
