@@ -14,7 +14,7 @@ VERILATOR_FLAGS := --top-module $(COSIM_TOP) -Wall
 # Yosys's abc hangs where TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: all deps build test pending pytest signoff results compare records crossings noisy-trim plots noise-cal cosim clean
+.PHONY: all deps build test pending pytest signoff results compare records crossings noisy-trim plots noise-cal cosim clean layout layout-png
 
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
@@ -31,12 +31,12 @@ deps:
 	    command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; \
 	done; \
 	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
-	@for tool in $(NGSPICE) $(VERILATOR) $(OPENVAF) iverilog yosys magic netgen $(SIGNOFF); do \
+	@for tool in $(NGSPICE) $(VERILATOR) $(OPENVAF) iverilog yosys $(MAGIC) netgen $(SIGNOFF); do \
 	    command -v $$tool >/dev/null 2>&1 || { echo "deps: $$tool is not installed on this machine" >&2; exit 1; }; \
 	done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-build: cosim model
+build: cosim model layout
 
 # The open items, unit tests, then every sign-off configuration
 test: deps build pending pytest signoff
@@ -160,3 +160,24 @@ model: $(MODEL_OSDI)
 $(MODEL_OSDI): model/channel.va
 	mkdir -p $(MODEL_DIR)
 	$(OPENVAF) model/channel.va -o $@
+
+# Drawn core: Magic with the kit's device generators writes build/layout/*.mag.
+# Magic exits 0 after a script error, so the saved core.mag is the test.
+MAGIC       ?= magic
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR  := $(BUILD)/layout
+
+layout:
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
+	    || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	test -f $(LAYOUT_DIR)/core.mag || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+
+# Picture of the drawn core, committed as doc/core_layout.png (KLayout's Python module)
+PYTHON_EXE  ?= python3
+
+layout-png: layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/gds.tcl < /dev/null > $(LAYOUT_DIR)/gds.log 2>&1
+	test -f $(LAYOUT_DIR)/core.gds
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/core.gds doc/core_layout.png --cell core
