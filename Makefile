@@ -164,6 +164,7 @@ $(MODEL_OSDI): model/channel.va
 # Drawn core: Magic with the kit's device generators writes build/layout/*.mag.
 # Magic exits 0 after a script error, so the saved core.mag is the test.
 MAGIC       ?= magic
+PDK_ROOT    ?= /opt/pdk
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR  := $(BUILD)/layout
 

@@ -1,22 +1,8 @@
 #-------------------------------------------------------------------------------
 # csa.tcl  Layout of the charge amplifier csa (cells/csa.spice)
 #-------------------------------------------------------------------------------
-# Kit generator devices in rows, joined by straight wires at computed places.
-# Layers: metal1 in devices and gate lines, metal2 bars and tracks, metal3
-# verticals, metal4 only from the MIM's top plate. Units are um; (0,0) is the
-# cell's lower-left corner. Called as draw_csa in a Magic session started with
-# the kit's magicrc; the caller saves csa and its subcells.
-#
-# Rows, bottom to top:
-#   VSS rail
-#   A  W=20 nfets on the rail: XIN, XIC, then the caps XCNF, XCB, XCNC
-#   VSS track
-#   B  mirror row: XNB, XNC, XNK, XNL, XBP, XBC
-#   bias tracks VSS NBF NCF NCASC IBCSA PBIAS PCASC PBF VDD
-#   C  pfets XPK, XPF, XNCS, XPB, XPC; right of them the thin filter pfets
-#      and the pfet caps XCP and XCC
-#   D  res_high_po strips over their pfets
-#   VDD rail
+# Units are um, with (0,0) at the cell's lower-left corner. draw_csa leaves
+# csa and its subcells in memory; the caller saves them.
 
 # ---- Drawing helpers ----------------------------------------------------------
 
