@@ -14,7 +14,7 @@ VERILATOR_FLAGS := --top-module $(COSIM_TOP) -Wall
 # Yosys's abc hangs where TMPDIR is long
 export TMPDIR := /tmp
 
-.PHONY: all deps build test pending pytest signoff results compare records crossings noisy-trim plots noise-cal cosim clean layout layout-png
+.PHONY: all deps build test pending pytest signoff results compare records crossings noisy-trim plots noise-cal cosim clean layout extract layout-png
 
 CONFIGS    := $(wildcard signoff/*.toml)
 SIGNOFF    ?= signoff
@@ -36,7 +36,7 @@ deps:
 	done
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-build: cosim model layout
+build: cosim model layout extract
 
 # The open items, unit tests, then every sign-off configuration
 test: deps build pending pytest signoff
@@ -174,6 +174,14 @@ layout:
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
 	    || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
 	test -f $(LAYOUT_DIR)/core.mag || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+
+# The channel simulates the core from its extraction, with the fingers that
+# Magic gives one instance each merged back (brisk.merge_parallel says why)
+EXTRACTED   := $(BUILD)/extracted
+
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) -m brisk.merge_parallel $(EXTRACTED)/core.spice $(EXTRACTED)/core_merged.spice
 
 # Picture of the drawn core, committed as doc/core_layout.png (KLayout's Python module)
 PYTHON_EXE  ?= python3

@@ -2,7 +2,8 @@
 
 Each entry is a design failure met while building the channel, with its cause and the fix. The
 figures name the run that showed them; "scratch" marks a block-level run outside the project's
-benches. Every figure is from the schematic.
+benches. Figures before the core was drawn are from the schematic; section 6 and later entries say
+whether they come from the schematic or the extracted core.
 
 ## 0. ENC budget from the kit's noise
 
@@ -177,3 +178,31 @@ total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
    0.6% over 140 us.
 3. **A two-pole shaper fit was off by up to 7%.** The shaper amplifier's own pole (20 to 38 ns) was
    added to the model.
+
+## 6. Drawn core
+
+The core is drawn by `layout/core.tcl` in Magic from the kit's device generators (`make layout`),
+and signed off in `signoff/core.toml` (DRC in both decks, LVS, extraction, and the charge
+amplifier's phase margin on the extracted core). These failures were met on the way.
+
+1. **res_high_po of 1 um width has no generator.** The core's three resistor kinds (XRPD, XRNC and
+   the 33 XRPF strips) were changed to the kit width 0.69 um with l = 32.1 um, which keeps the
+   15.64 kohm value within 0.1% (one-resistor run, tt). ENC, ENC at zero leakage and supply
+   rejection at tt did not move beyond 0.2% (noise and psrr benches, schematic).
+2. **The generator's `w` is the width of each finger** on this Magic (`w 8 nf 2` draws two 8 um
+   fingers), not the total. Each device is drawn with the schematic's w and nf equal to its m.
+3. **Rails split in LVS.** Overlapping metal1 and metal2 on a rail are not connected, so VDD and
+   VSS came apart from their ports. Rows of via1 now join both metals along every rail.
+4. **NCASC shorted to VSS** where XRC's gate line crossed a guard-ring side that carries metal1.
+   That well is tied on its other side, and the gate line enters over the side without metal1.
+5. **Spacing faults at contacts.** Source risers passed the XRPF strips' end contacts (met1.2), tap
+   strips ending in the guard ring broke licon.2, and the via from Cf's top plate sat 1.34 um from
+   the bottom plate (capm.11, capm.2b_a). The join bar was lowered, the tap contacts stop 0.5 um
+   short of the ring, and the via moved to 1.8 um.
+6. **IN coupled to INTEG and VREFK** by 7.3 and 7.4 fF in the first floorplan, where IN ran the
+   length of the Krummenacher cell. The pair moved next to the trunks and the decoupled VREFK
+   beside the IN trunk: 0.7 and 3.5 fF (extracted). CSAOUT, first run in metal2 over the fold
+   source, coupled 6.7 fF into FOLD; on metal4 over the mirror row it is 5.3 fF, most of it inside
+   the cascode XPK itself.
+7. **Magic exits 0 after a Tcl error,** so a failed script left an old layout in place. The
+   Makefile empties `build/layout/` first and tests for the saved `core.mag`.
