@@ -508,9 +508,13 @@ proc draw_krummenacher {} {
     set cf $ychan(Cf)
     set cg $ychan(Cg)
     set ch $ychan(Ch)
+    # The pair gets one well a line, both on TAIL. One well over both lines and
+    # the channel between them put 141 fF on TAIL, whose swing in a large hit
+    # then reached INTEG as charge and spoiled the pile-up row at ss_hot.
     lassign $::krum::quad qa qb
+    krum_rect nwell [expr {$qa - 0.6}] [lindex $band(P2) 0] [expr {$qb + 0.6}] [expr {$cf + 1.2}]
     krum_rect nwell [expr {$qa - 0.6}] [expr {$cd + [krum_channel_height Cd] - 1.2}] \
-        [expr {$qb + 0.6}] [expr {$cf + 1.2}]
+        [expr {$qb + 0.6}] [lindex $band(P3) 1]
     lassign $::krum::vrefk va vb
     krum_rect nwell [expr {$va - 0.6}] [lindex $band(P2) 0] [expr {$vb + 0.6}] [expr {$cf + 1.2}]
     lassign $::krum::nbias na nb

@@ -206,3 +206,20 @@ amplifier's phase margin on the extracted core). These failures were met on the 
    the cascode XPK itself.
 7. **Magic exits 0 after a Tcl error,** so a failed script left an old layout in place. The
    Makefile empties `build/layout/` first and tests for the saved `core.mag`.
+8. **Pile-up of 2.34% at ss_hot on the extracted core,** against 0.87% on the schematic (pile-up
+   bench; 1.75% at tt). After the 100 fC hit CSAOUT overshot its rest by 42 mV instead of 31 mV
+   and was still falling at 30 us, which lifted SHOUT by 5 mV under the 10 fC hit. Removing the
+   extracted capacitors one group at a time (scratch runs of the bench's deck) pinned it on a
+   single 141 fF capacitor from TAIL to VSS: the pair's well, on TAIL, spanned both device lines
+   and the wiring channel between them (1,084 um2), and the schematic models no well to substrate
+   capacitance. In a large hit TAIL falls about 0.2 V with the follower's output, and that charge
+   leaves through M2 into INTEG. Tying the pair's well to VDD instead would have cost the tail
+   source its last 29 mV of headroom at ss_cold (headroom record), so the well was split into one
+   well a line, each with its own TAIL tap: 62 fF, and pile-up of 0.38 to 1.11% over the four
+   corners (extracted core).
+9. **The extracted core ran three times slower** than the schematic, because Magic gives every
+   finger an instance of its own (257 against about 80 with `m`). `make extract` merges identical
+   instances on the same nets back into one with `m` and `mult` set to their count
+   (`brisk.merge_parallel`), and the channel simulates that netlist: 95 instances, every
+   capacitor kept. ENC and INL at tt agree with Magic's own netlist to the last printed digit,
+   and the linearity bench takes 185 s against 412 s.
