@@ -17,6 +17,17 @@ END = "<!-- end of results -->"
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "flow on sky130_fd_sc_hd"}
 
 
+def drawn(config):
+    """Names of the cells that a configuration and its includes simulate from their layout."""
+    found, todo = [], [Path(config)]
+    while todo:
+        data = tomllib.loads(todo.pop(0).read_text())
+        if "include" in data:
+            todo.append(Path(data["include"]))
+        found += [cell["name"] for cell in data.get("cell", []) if cell.get("layout") or cell.get("extracted")]
+    return found
+
+
 def rows(config):
     """(name, limit text, unit, stretch, corners, source, bench) of every [[spec]] row in the configuration and its includes."""
     found, todo = [], [Path(config)]
@@ -65,6 +76,9 @@ def cell(entries, worst):
 
 def table(config, values_csv):
     measured = values(values_csv)
+    layouts = drawn(config)
+    # signoff labels a bench "schematic" while any of its cells is; the drawn ones are extracted
+    netlist = f"extracted {', '.join(layouts)}, other blocks schematic" if layouts else "schematic"
     lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | from | run |", "|---" * (len(CORNERS) + 5) + "|"]
     for name, limit, unit, stretch, corners, source, bench in rows(config):
         per = measured.get(name, {})
@@ -80,7 +94,8 @@ def table(config, values_csv):
             else:
                 cells.append(cell(entries, worst))
         netlists = sorted({netlist for items in per.values() for _, netlist in items}) or ["not measured"]
-        origin = f"{source}, fitted to the schematic" if source == "model" else source or ", ".join(netlists)
+        netlists = [netlist if name == "schematic" else name for name in netlists]
+        origin = f"{source}, fitted to block runs ({netlist})" if source == "model" else source or ", ".join(netlists)
         label = f"{name} (stretch)" if stretch else name
         lines.append(f"| {label} | {limit} | {unit} | " + " | ".join(cells) + f" | {origin} | {bench} bench, sign-off run |")
     return "\n".join(lines)

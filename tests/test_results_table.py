@@ -89,3 +89,14 @@ def test_a_row_without_a_figure_fails(tmp_path):
     config.write_text(LIMITS.replace('figure = "stability.pm_deg"\n', ""))
     with pytest.raises(MeasurementError):
         table(config, values)
+
+
+def test_a_drawn_cell_is_named_as_extracted(tmp_path):
+    config, values = write(tmp_path)
+    config.write_text(LIMITS + '\n[[cell]]\nname = "core"\nlayout = "build/layout/core.mag"\n')
+    text = table(config, values)
+    enc = next(line for line in text.splitlines() if line.startswith("| enc"))
+    assert enc.endswith("| extracted core, other blocks schematic | noise bench, sign-off run |")
+    # without the drawn cell the same run reads as the schematic
+    config.write_text(LIMITS)
+    assert "extracted" not in table(config, values)
