@@ -3,7 +3,8 @@
 * model_channel.spice  Shaped peaks of the transistor channel, 20 nA
 *-------------------------------------------------------------------------------
 * Run by brisk.model_bench; the model runs the same hits in model_sweep.spice
-* and each peak is measured the same way in both.
+* and each peak is measured the same way in both. SHOUT is written for the
+* undershoot after the 4 fC hit, which the bench takes in Python.
 
 .include ../cells/channel.spice
 .include sensor.spice
@@ -23,6 +24,7 @@ set noaskquit
 set num_threads=1
 save v(shout)
 tran 10n 130u
+wrdata model_channel.txt v(shout)
 let index = 0
 while index < 5
   let t0 = 2u + 30u * index

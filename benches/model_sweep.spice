@@ -7,7 +7,8 @@
 * Ihits_sweep: 37 hits from 1 to 10 fC in 0.25 fC steps, 30 us apart from
 * 2 us. The first circuit repeats the hits of model_channel.spice. The
 * sensor is 5 pF with the channel's 60 fF wire estimate at IN, and the model
-* carries the 20 nA leakage. Peaks are measured as in model_channel.spice.
+* carries the 20 nA leakage. Peaks are measured as in model_channel.spice,
+* and the first circuit's SHOUT is written for the undershoot.
 
 .include sensor.spice
 
@@ -33,6 +34,7 @@ set noaskquit
 set num_threads=1
 save v(shouta) v(shouts)
 tran 10n 1112u
+wrdata model_undershoot.txt v(shouta)
 let index = 0
 while index < 37
   let t0 = 2u + 30u * index

@@ -25,6 +25,7 @@ OSDI = ROOT / "build" / "model" / "channel.osdi"
 CHANNEL_CHARGES_FC = (1, 2, 4, 7, 10)
 SWEEP_CHARGES_FC = tuple(1 + 0.25 * step for step in range(37))
 SWEEP_START, SWEEP_SPACING = 2e-6, 30e-6
+UNDERSHOOT_HIT = (4e-15, 62e-6)         # charge, start: the five-charge runs' 4 fC hit
 INPUT_CAPACITANCE = 5.06e-12            # sensor 5 pF and the channel's 60 fF wire estimate at IN
 LEAKAGE = 20e-9
 SMALL_HIT = (2e-15, 5e-6)               # charge, start: gain and decay
@@ -212,6 +213,33 @@ def agreement_percent(model_peaks, channel_peaks):
     return float(np.max(np.abs(model_peaks / channel_peaks - 1)) * 100)
 
 
+def undershoot_percent(time, shout, start, stop):
+    """Deepest fall of SHOUT below its rest level after the peak of a hit at start, in % of the peak.
+
+    The rest level is the mean of the microsecond before start, the peak the
+    largest value within 4 us of it, and the undershoot is sought from the peak
+    to stop; zero where SHOUT never falls below its rest level.
+    """
+    time, shout = np.asarray(time, float), np.asarray(shout, float)
+    if time.ndim != 1 or time.shape != shout.shape or np.any(np.diff(time) < 0):
+        raise MeasurementError("SHOUT needs rising times, one value each")
+    if not np.all(np.isfinite(shout)):
+        raise MeasurementError("SHOUT is not finite")
+    if time[0] > start - 1e-6 or time[-1] < stop or not start + 4e-6 < stop:
+        raise MeasurementError("the run does not cover the hit and its undershoot window")
+    base = rest_value(time, shout, start)
+    rise = np.nonzero((time >= start) & (time <= start + 4e-6))[0]
+    top = rise[np.argmax(shout[rise])]
+    height = shout[top] - base
+    if height <= 0 or base - np.min(shout[rise]) > height:
+        raise MeasurementError("SHOUT does not rise after the hit")
+    after = (time >= time[top]) & (time <= stop)
+    depth = max(base - np.min(shout[after]), 0.0) / height
+    if depth > 1:
+        raise MeasurementError("SHOUT falls further than it rose: the hit is not a positive pulse")
+    return float(depth * 100)
+
+
 def hit_train(seed=TRAIN_SEED, hits=TRAIN_HITS, rate=TRAIN_RATE, charges_fc=TRAIN_CHARGE_FC, settle=TRAIN_SETTLE):
     """(times, charges) of a Poisson train with uniform charges; the same for the same seed."""
     generator = np.random.default_rng(seed)
@@ -371,6 +399,11 @@ def main():
     if any(np.any(np.diff(peaks) <= 0) for peaks in (channel_peaks, model_peaks, sweep_peaks)):
         raise MeasurementError("peaks do not rise with charge")
     agreement = agreement_percent(model_peaks, channel_peaks)
+    undershoot_window = (UNDERSHOOT_HIT[1], UNDERSHOOT_HIT[1] + SWEEP_SPACING - 0.2e-6)
+    channel_time, channel_shout = table(folder, "model_channel.txt", 1).T
+    model_time, model_shout = table(folder, "model_undershoot.txt", 1).T
+    undershoot = undershoot_percent(channel_time, channel_shout, *undershoot_window)
+    model_undershoot = undershoot_percent(model_time, model_shout, *undershoot_window)
     inl = inl_percent(SWEEP_CHARGES_FC, sweep_peaks, full_scale_charge=10)
 
     # hit train on the model, comparator in Python
@@ -399,7 +432,10 @@ def main():
         print(f"model_peak_{charge}fc_mv = {model * 1e3:.6g}")
     print(f"train_hits = {len(hit_times)}")
     print(f"run_s = {monotonic() - began:.4g}")
+    print(f"undershoot_pct = {undershoot:.6g}")
+    print(f"model_undershoot_pct = {model_undershoot:.6g}")
     print(f"agreement_pct = {agreement:.6g}")
+    print(f"undershoot_diff_pct = {abs(model_undershoot - undershoot):.6g}")
     print(f"inl_pct = {inl:.6g}")
     print(f"count_loss_pct = {loss:.6g}")
 

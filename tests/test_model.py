@@ -9,7 +9,7 @@ import pytest
 from brisk.model_bench import (INPUT_CAPACITANCE, agreement_percent, all_values, comparator_state,
                                core_response, count_loss_percent, fit_core, fit_shaper, hit_train,
                                hysteresis, largest_slope, model_parameters, open_loop, pwl_hits,
-                               shaper_response)
+                               shaper_response, undershoot_percent)
 from brisk.spicedata import FAILURES, MeasurementError
 
 
@@ -31,6 +31,52 @@ def test_agreement_sees_a_low_model_and_a_halved_one():
 def test_agreement_refuses_bad_peaks(model, channel):
     with pytest.raises(MeasurementError):
         agreement_percent(model, channel)
+
+
+# ---- undershoot ----------------------------------------------------------------
+
+def shaped(depth, start=10e-6, base=0.7, height=0.1):
+    """A peak of height 1 us after start, then a dip of depth times height with a 4 us decay."""
+    time = np.arange(0, 40e-6, 5e-9)
+    delay = time - start
+    shout = base + height * np.exp(-((delay - 1e-6) / 0.2e-6) ** 2)
+    later = delay > 2e-6
+    shout[later] -= depth * height * (1 - np.exp(-(delay[later] - 2e-6) / 0.3e-6)) * np.exp(-(delay[later] - 2e-6) / 4e-6)
+    return time, shout
+
+
+def test_undershoot_of_a_known_dip():
+    time, shout = shaped(0.2)
+    expected = 0.2 * (1 - 0.3 / 4.3) * (0.3 / 4.3) ** (0.3 / 4.0) * 100
+    assert undershoot_percent(time, shout, 10e-6, 39e-6) == pytest.approx(expected, rel=0.01)
+    assert 14 < expected < 17
+
+
+def test_undershoot_scales_with_the_peak_not_the_baseline():
+    deep, shallow = shaped(0.2), shaped(0.1, base=0.3, height=0.2)
+    assert undershoot_percent(*deep, 10e-6, 39e-6) == pytest.approx(2 * undershoot_percent(*shallow, 10e-6, 39e-6))
+
+
+def test_overshoot_reads_no_undershoot():
+    time, shout = shaped(-0.2)
+    assert undershoot_percent(time, shout, 10e-6, 39e-6) == 0
+
+
+@pytest.mark.parametrize("start, stop", [(0.5e-6, 30e-6), (10e-6, 45e-6), (10e-6, 12e-6)])
+def test_undershoot_window_outside_the_run_fails(start, stop):
+    with pytest.raises(MeasurementError):
+        undershoot_percent(*shaped(0.2), start, stop)
+
+
+def test_undershoot_refuses_a_falling_hit_and_garbage():
+    time, shout = shaped(0.2)
+    with pytest.raises(MeasurementError):
+        undershoot_percent(time, 1.4 - shout, 10e-6, 39e-6)
+    with pytest.raises(MeasurementError):
+        undershoot_percent(time[::-1], shout, 10e-6, 39e-6)
+    shout[100] = np.nan
+    with pytest.raises(MeasurementError):
+        undershoot_percent(time, shout, 10e-6, 39e-6)
 
 
 # ---- comparator and count loss --------------------------------------------------
