@@ -15,7 +15,7 @@
 .include logic.spice
 
 .param qtest  = 0
-.param thit   = 62u
+.param thit   = 127u
 .csparam vdd_val = {vdd}
 
 Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP channel
@@ -30,15 +30,15 @@ set half = "$&half"
 
 * code reached by the search
 reset
-tran 10n 61u 0 20n
-meas tran done_level find v(done) at=60u
-meas tran bit4 find v(trim4) at=60u
-meas tran bit3 find v(trim3) at=60u
-meas tran bit2 find v(trim2) at=60u
-meas tran bit1 find v(trim1) at=60u
-meas tran bit0 find v(trim0) at=60u
+tran 10n 126u 0 20n
+meas tran done_level find v(done) at=125u
+meas tran bit4 find v(trim4) at=125u
+meas tran bit3 find v(trim3) at=125u
+meas tran bit2 find v(trim2) at=125u
+meas tran bit1 find v(trim1) at=125u
+meas tran bit0 find v(trim0) at=125u
 if done_level lt $half
-  echo "Error: the trim search did not finish by 60 us"
+  echo "Error: the trim search did not finish by 125 us"
 end
 let code = 16*(bit4 gt $half) + 8*(bit3 gt $half) + 4*(bit2 gt $half) + 2*(bit1 gt $half) + (bit0 gt $half)
 print code
@@ -52,17 +52,17 @@ repeat 8
   set mid = "$&mid"
   alterparam qtest = $mid
   reset
-  tran 10n 68u 0 20n
-  meas tran again4 find v(trim4) at=60u
-  meas tran again3 find v(trim3) at=60u
-  meas tran again2 find v(trim2) at=60u
-  meas tran again1 find v(trim1) at=60u
-  meas tran again0 find v(trim0) at=60u
+  tran 10n 133u 0 20n
+  meas tran again4 find v(trim4) at=125u
+  meas tran again3 find v(trim3) at=125u
+  meas tran again2 find v(trim2) at=125u
+  meas tran again1 find v(trim1) at=125u
+  meas tran again0 find v(trim0) at=125u
   let again = 16*(again4 gt $half) + 8*(again3 gt $half) + 4*(again2 gt $half) + 2*(again1 gt $half) + (again0 gt $half)
   if again ne $code
     echo "Error: the search reached another code in a repeated run"
   end
-  meas tran fired max v(out) from=62u to=67u
+  meas tran fired max v(out) from=127u to=132u
   if fired gt $half
     set hi = "$mid"
   else

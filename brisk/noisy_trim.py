@@ -18,7 +18,7 @@ PEAKING = 489e-9           # function bench, tt
 STEP = 10e-9               # noise sample interval
 LSB = 450.0                # trim step at tt, electrons
 TRIALS = 8
-SEARCH = {1: 56e-6, 7: 300e-6}
+SEARCH = {1: 126e-6, 7: 795e-6}
 
 
 def density(enc=ENC, peaking=PEAKING):

@@ -2,10 +2,14 @@
 // trim_fsm.sv  Successive-approximation threshold trim with test pulses
 //------------------------------------------------------------------------------
 
+// RECOVER_CYCLES outlasts the shaper's undershoot after the negative step
+// at tp's fall, which decays with the core's 4.5 to 5 us time constant. With
+// 6 us the next pulse started about 1 mV (0.8 LSB) high at typical; 20 us
+// brings the slow corners under 0.1 LSB.
 module trim_fsm #(
   parameter int unsigned SETTLE_CYCLES  = 20,  // DAC and shaper settle, 2 us
   parameter int unsigned WATCH_CYCLES   = 20,  // tp high, comparator window, 2 us
-  parameter int unsigned RECOVER_CYCLES = 60   // tp low, channel recovery, 6 us
+  parameter int unsigned RECOVER_CYCLES = 200  // tp low, channel recovery, 20 us
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -42,18 +42,18 @@ R0       t0       0        10k
 set noaskquit
 let half = 0.9
 * run 1: comparator high
-tran 10n 70u
+tran 10n 140u
 meas tran m4 find v(t4) at=1.5u
 meas tran m3 find v(t3) at=1.5u
 meas tran m2 find v(t2) at=1.5u
 meas tran m1 find v(t1) at=1.5u
 meas tran m0 find v(t0) at=1.5u
-meas tran e4 find v(t4) at=69u
-meas tran e3 find v(t3) at=69u
-meas tran e2 find v(t2) at=69u
-meas tran e1 find v(t1) at=69u
-meas tran e0 find v(t0) at=69u
-meas tran d_end find v(done) at=69u
+meas tran e4 find v(t4) at=139u
+meas tran e3 find v(t3) at=139u
+meas tran e2 find v(t2) at=139u
+meas tran e1 find v(t1) at=139u
+meas tran e0 find v(t0) at=139u
+meas tran d_end find v(done) at=139u
 let start_code_1 = 16*(m4 gt half) + 8*(m3 gt half) + 4*(m2 gt half) + 2*(m1 gt half) + (m0 gt half)
 let end_code_1 = 16*(e4 gt half) + 8*(e3 gt half) + 4*(e2 gt half) + 2*(e1 gt half) + (e0 gt half)
 let done_1 = d_end gt half
@@ -61,18 +61,18 @@ print start_code_1 end_code_1 done_1
 * run 2: comparator low, after a reset
 alterparam comp_level = 0
 reset
-tran 10n 70u
+tran 10n 140u
 meas tran m4 find v(t4) at=1.5u
 meas tran m3 find v(t3) at=1.5u
 meas tran m2 find v(t2) at=1.5u
 meas tran m1 find v(t1) at=1.5u
 meas tran m0 find v(t0) at=1.5u
-meas tran e4 find v(t4) at=69u
-meas tran e3 find v(t3) at=69u
-meas tran e2 find v(t2) at=69u
-meas tran e1 find v(t1) at=69u
-meas tran e0 find v(t0) at=69u
-meas tran d_end find v(done) at=69u
+meas tran e4 find v(t4) at=139u
+meas tran e3 find v(t3) at=139u
+meas tran e2 find v(t2) at=139u
+meas tran e1 find v(t1) at=139u
+meas tran e0 find v(t0) at=139u
+meas tran d_end find v(done) at=139u
 let start_code_2 = 16*(m4 gt half) + 8*(m3 gt half) + 4*(m2 gt half) + 2*(m1 gt half) + (m0 gt half)
 let end_code_2 = 16*(e4 gt half) + 8*(e3 gt half) + 4*(e2 gt half) + 2*(e1 gt half) + (e0 gt half)
 let done_2 = d_end gt half

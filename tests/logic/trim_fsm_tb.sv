@@ -8,7 +8,8 @@ module trim_fsm_tb;
 
   localparam real ClockPeriod    = 100.0;   // 10 MHz
   localparam real WindowLength   = 2000.0;  // tp high, 20 cycles
-  localparam int  WatchdogCycles = 4000;    // a search takes at most 2,900 cycles
+  localparam real RecoveryLength = 20000.0; // tp low between pulses, 200 cycles or more
+  localparam int  WatchdogCycles = 9000;    // a search takes at most 7,900 cycles
 
   // Channel model modes
   localparam int ByTarget = 0;  // fires when code <= target
@@ -95,6 +96,7 @@ module trim_fsm_tb;
 
   // Channel: a pulse after a tp rising edge
   realtime rise_time;
+  realtime fall_time;
   logic [4:0] code_at_rise;
 
   always @(posedge tp) begin : channel
@@ -109,6 +111,8 @@ module trim_fsm_tb;
     slot         = pulses % injections;
     if (busy !== 1'b1 || done !== 1'b0)
       fail($sformatf("tp rose with busy %b done %b", busy, done));
+    if (pulses > 0 && rise_time - fall_time < RecoveryLength)
+      fail($sformatf("tp low for %0.1f ns before pulse %0d", rise_time - fall_time, pulses + 1));
     if (step > 4)
       fail($sformatf("tp pulse %0d beyond five steps of %0d", pulses + 1, injections));
     else if (trim !== trial_code(step))
@@ -143,6 +147,7 @@ module trim_fsm_tb;
       if (trim !== code_at_rise)
         fail($sformatf("trim moved from %0d to %0d while tp was high", code_at_rise, trim));
     end
+    fall_time = $realtime;
   end
 
   // Stray pulses, 1 us after every third falling tp edge
