@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from .spicedata import MeasurementError, command_line, read_table
 from .waves import peak, rising_edges
 
@@ -51,18 +53,70 @@ def outcomes(time, out, shout, done, vdd, train):
     return errors + int(strays), peaking
 
 
+def injection_levels(time, shout, thr, tp, bits, vdd, window=200e-9, guard=20e-9):
+    """(codes, baselines, thresholds) just before each test pulse's rising edge.
+
+    bits: the trim pins, MSB first. Each level is the mean over window, ending
+    guard before the edge.
+    """
+    edges = rising_edges(time, tp, vdd / 2)
+    if len(edges) < 2:
+        raise MeasurementError(f"the trim gave {len(edges)} test pulses, too few to compare baselines")
+    if edges[0] - guard - window < time[0]:
+        raise MeasurementError("the first test pulse comes before its baseline window")
+    codes, baselines, thresholds = [], [], []
+    for edge in edges:
+        inside = (time >= edge - guard - window) & (time <= edge - guard)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"fewer than two samples before the test pulse at {edge:g} s")
+        levels = [np.interp(edge - guard, time, bit) > vdd / 2 for bit in bits]
+        codes.append(sum(int(level) << position for position, level in enumerate(reversed(levels))))
+        baselines.append(float(np.mean(shout[inside])))
+        thresholds.append(float(np.mean(thr[inside])))
+    return np.array(codes), np.array(baselines), np.array(thresholds)
+
+
+def trim_lsb(codes, thresholds):
+    """Threshold step of one code, the slope of a straight line through (code, threshold)."""
+    codes, thresholds = np.asarray(codes, float), np.asarray(thresholds, float)
+    if codes.shape != thresholds.shape or len(np.unique(codes)) < 2:
+        raise MeasurementError("the trim DAC's step needs thresholds at two codes or more")
+    slope = float(np.polyfit(codes, thresholds, 1)[0])
+    if slope <= 0:
+        raise MeasurementError("the threshold does not rise with the trim code")
+    return slope
+
+
+def baseline_shift(baselines):
+    """Largest distance of a later test pulse's baseline from the first one's."""
+    baselines = np.asarray(baselines, float)
+    if baselines.ndim != 1 or len(baselines) < 2 or not np.all(np.isfinite(baselines)):
+        raise MeasurementError("baseline shifts need two finite baselines or more")
+    return float(np.max(np.abs(baselines[1:] - baselines[0])))
+
+
 def main(folder):
     folder = Path(folder)
     deck = next(folder.glob("run.sp"), None)
     if deck is None:
         raise MeasurementError(f"no run.sp in {folder}")
     train = hits(deck.read_text())
-    time, out, shout, done = read_table(folder / "function.txt", 4, min_rows=100).T
-    errors, peaking = outcomes(time, out, shout, done, float(os.environ["SIGNOFF_VDD"]), train)
+    time, out, shout, done, tp, thr, *bits = read_table(folder / "function.txt", 11, min_rows=100).T
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    errors, peaking = outcomes(time, out, shout, done, vdd, train)
     print(f"errors = {errors}")
     if peaking is None:
         raise MeasurementError("the train holds no 4 fC hit for the peaking time")
     print(f"peaking_ns = {peaking:.6g}")
+
+    # baselines of the trim's test pulses
+    codes, baselines, thresholds = injection_levels(time, shout, thr, tp, bits, vdd)
+    lsb = trim_lsb(codes, thresholds)
+    shift = baseline_shift(baselines)
+    print(f"test_pulses = {len(codes)}")
+    print(f"trim_lsb_mv = {lsb * 1e3:.6g}")
+    print(f"baseline_shift_mv = {shift * 1e3:.6g}")
+    print(f"baseline_shift_lsb = {shift / lsb:.6g}")
 
 
 if __name__ == "__main__":
