@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 SOURCE = ROOT / "model" / "channel.va"
 OSDI = ROOT / "build" / "model" / "channel.osdi"
+CSA_SCHEMATIC = ROOT / "cells" / "csa.spice"
 
 # A failed operating point silently becomes a transient one
 # stimuli, as the decks apply them
@@ -192,6 +193,18 @@ def model_parameters(core, shaper, a0, gbw, discharge, csalo, csahi, shlo, shhi,
             "csahi": csahi, "ik": ik, "vpair": vpair, "tlag": core["tau_lag"], "tslow": core["tau_slow"],
             "ileak": LEAKAGE, "gain": shaper["gain"], "tdiff": shaper["tdiff"], "tint": shaper["tint"],
             "tshamp": shaper["tshamp"], "shbase": shaper["shbase"], "shlo": shlo, "shhi": shhi}
+
+
+def openloop_cells(netlist_text):
+    """The charge amplifier's schematic, where the netlist holds no csa of its own; else nothing.
+
+    A flat extracted core has no csa cell, so its open-loop gain is taken from
+    the schematic; the closed-loop runs, which the model must match, keep the
+    extracted core.
+    """
+    if re.search(r"(?im)^\s*\.subckt\s+csa\s", netlist_text):
+        return ""
+    return CSA_SCHEMATIC.read_text()
 
 
 def model_card(parameters):
@@ -376,7 +389,8 @@ def main():
 
     # open-loop gain at the core's operating point
     offset = core["vrest"] - vin
-    run_deck(folder, "model_openloop", bench_text("model_openloop.spice", header, netlist,
+    amplifier = openloop_cells(Path(netlist).read_text())
+    run_deck(folder, "model_openloop", bench_text("model_openloop.spice", header, netlist, amplifier,
                                                   replacements={"csaoffset = 0.5": f"csaoffset = {offset:.9g}"}))
     frequency, magnitude = table(folder, "model_openloop.txt", 1).T
     a0, gbw = open_loop(frequency, magnitude)
@@ -430,6 +444,7 @@ def main():
     for charge, transistor, model in zip(CHANNEL_CHARGES_FC, channel_peaks, model_peaks):
         print(f"peak_{charge}fc_mv = {transistor * 1e3:.6g}")
         print(f"model_peak_{charge}fc_mv = {model * 1e3:.6g}")
+    print(f"openloop_schematic = {int(bool(amplifier))}")
     print(f"train_hits = {len(hit_times)}")
     print(f"run_s = {monotonic() - began:.4g}")
     print(f"undershoot_pct = {undershoot:.6g}")

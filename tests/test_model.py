@@ -8,8 +8,8 @@ import pytest
 
 from brisk.model_bench import (INPUT_CAPACITANCE, agreement_percent, all_values, comparator_state,
                                core_response, count_loss_percent, fit_core, fit_shaper, hit_train,
-                               hysteresis, largest_slope, model_parameters, open_loop, pwl_hits,
-                               shaper_response, undershoot_percent)
+                               hysteresis, largest_slope, model_parameters, open_loop, openloop_cells,
+                               pwl_hits, shaper_response, undershoot_percent)
 from brisk.spicedata import FAILURES, MeasurementError
 
 
@@ -242,3 +242,9 @@ def test_failed_runs_are_recognised(line):
 
 def test_a_clean_log_passes():
     assert not FAILURES.search("Note: Dynamic gmin stepping completed\nNo. of Data Rows : 10\nchannel_peak = 0.02\n")
+
+
+def test_open_loop_takes_the_schematic_only_without_a_csa_cell():
+    assert openloop_cells(".subckt csa IN CSAOUT IBCSA VDD VSS\nX1 a b c d e\n.ends\n.subckt core IN\n.ends") == ""
+    flat = openloop_cells(".subckt core IN CSAOUT FB\nX0 IN xcsa_fold VSS VSS sky130_fd_pr__nfet_01v8\n.ends")
+    assert ".subckt csa IN CSAOUT IBCSA VDD VSS" in flat
