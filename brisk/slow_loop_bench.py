@@ -143,9 +143,8 @@ def instance_path(text, cell):
 
 # ---- run -----------------------------------------------------------------------
 
-def deck(header, netlist_path, path, integ):
-    """The bench with the corner, the broken cells and its probe vectors filled in."""
-    text = deck_text(header, netlist_path, DECK)
+def probed(text, path, integ):
+    """The bench with its probe vectors named from the instance path."""
     names = {"{integ_node}": f"{path}.{integ}".lower(), "{gate_node}": f"{path}.{GATE_NET}".lower(),
              "{probe}": f"v.{path}.vslow_loop".lower()}
     for token, value in names.items():
@@ -161,8 +160,9 @@ def main():
     broken, owner, integ = break_sink_gate(netlist.read_text())
     cells = folder / "slow_loop_cells.spice"
     cells.write_text(broken)
-    path = instance_path(broken + "\n" + "\n".join(deck_text(header, cells, DECK).splitlines()[3:]), owner)
-    run_ngspice(folder / "slow_loop.sp", deck(header, cells, path, integ))
+    text = deck_text(header, cells, DECK)
+    path = instance_path(broken + "\n" + text, owner)
+    run_ngspice(folder / "slow_loop.sp", probed(text, path, integ))
 
     margins = []
     for leakage in LEAKAGES_NA:
