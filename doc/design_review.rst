@@ -63,3 +63,43 @@ recorded run that covers it. A finding whose cover is not built yet says so.
      - high
      - the PMOS tail's gate is decoupled to VDD; VREFK and the follower bias stay decoupled to VSS
      - project row ``supply_rejection`` (VDD ripple at SHOUT in electrons per mV, at most 100) at every corner; the planted fault ``tail_gate_to_vss.patch``, the same slip, fails that row
+   * - L1
+     - The rows ``function`` and ``gain_change`` carry mismatch samples and had no corner list, so they ran at typical alone: CI never ran the whole channel with its logic at a slow or fast corner
+     - high
+     - the lock lists tt, ss_hot, ss_cold and ff_cold with three samples each; met without a design change
+     - rows ``function`` (0 wrong outcomes in every run) and ``gain_change`` (at most 0.15%, ss_cold), extracted core
+   * - L2
+     - ENC integrated up to 200 MHz read 1 to 3% low: the shaper's output stage leaves a white floor at SHOUT that adds about 84 e- in quadrature above 200 MHz at tt
+     - medium
+     - the noise bench writes the spectrum from 10 Hz to 10 GHz and integrates all of it; it fails unless the last octave moves ENC by less than 1%, and prints that move
+     - row ``enc`` with the figures ``doubling_e_pct`` and ``doubling0_e_pct`` printed by the noise bench; design notes, section 3, item 10
+   * - L3
+     - A 4 fC hit peaks at about 620 ns at ss_hot, 590 ns at ss_cold and 383 ns at ff_cold (res_high_po and MIM corners), outside 450 to 550 ns; only the crossings were listed
+     - medium
+     - none yet: the shaper's time constants are not adjustable
+     - project row ``peaking_corners`` at every corner with three samples, listed in signoff/pending with its figures
+   * - L4
+     - The trim's second to fifth test pulses started from a baseline 1.1 mV (0.8 LSB) above the first at tt, because 6 us after TP's fall the shaper was still in the -2 fC step's undershoot
+     - medium
+     - the logic waits 20 us after each test pulse
+     - project row ``trim_baseline`` (at most 0.1 LSB at every corner; 0.055 LSB at worst, ss_hot); the logic's Icarus bench checks that TP stays low at least 20 us between pulses
+   * - L5
+     - The recorded noisy trim spreads the code by 417 e- with one injection per step and 335 e- with seven, against 250 e-; the noise-free locked row reads 135 e-
+     - medium
+     - none yet: more injections per step or a counted 50% point on the last bits
+     - listed in signoff/pending; recorded run ``make noisy-trim``
+   * - L6
+     - The Krummenacher slow loop (INTEG, M4, IN, CSAOUT, follower, pair) had no stability figure
+     - medium
+     - a bench that breaks the loop at M4's gate with the charge amplifier's loop closed, on the extracted core; no circuit change needed
+     - project row ``slow_loop_stability`` (at least 60 degrees; 86 to 87 degrees at every corner)
+   * - L7
+     - The model was compared with the transistors on isolated peaks only, while count loss depends on the 20% undershoot that follows every pulse
+     - medium
+     - the model bench prints both undershoot depths after a 4 fC hit and their difference; the model needed no change
+     - project row ``model_undershoot`` (at most 3 points of the peak; 0.65 to 0.77 at every corner)
+   * - L8
+     - Read as a new user would, the README opened its set-up with two test commands and gave the main job, ``make``, last
+     - low
+     - ``make`` is the main job (installs what is missing, then runs the channel at typical) and ``make test`` the tests, which CI runs
+     - README, section 3; ``.ci/run`` calls ``make test``

@@ -120,12 +120,11 @@ total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
    54.4 ns). At the operating common mode, near 0.7 V, it is 49 ns at ss_hot. Not yet mended; the
    architecture's target, not a locked row.
 9. **Peaking outside 450 to 550 ns at the crossings** (`make crossings`, function bench): 379.7 ns
-   at ss_hot_lowrc, 403.7 ns at ff_hot and 617 ns at ff_cold_highrc, against 488.8 ns at tt. The
-   shaper's time constants are products of res_high_po and MIM values, so they follow the
-   passives' corners, and the crossings combine both extremes. The row is judged at tt, so this is
-   not a sign-off miss, but a strip detector would see the peaking time move. A trimmed or
-   replica-tuned shaper resistor would hold it; it is not built, and the case is listed in
-   signoff/pending.
+   at ss_hot_lowrc, 403.7 ns at ff_hot and 617 ns at ff_cold_highrc, against 488.8 ns at tt
+   (schematic, before the core was drawn). The shaper's time constants are products of
+   res_high_po and MIM values, so they follow the passives' corners, and the crossings combine
+   both extremes. A trimmed or replica-tuned shaper resistor would hold them. It is not built, and
+   the case is listed in signoff/pending.
 10. **ENC read 1 to 3% low** with the noise bench's band cut at 200 MHz: 495 e- at tt against 503 e-
     over 10 Hz to 10 GHz (noise bench, schematic). The shaper's output devices M5 and M6, with the
     comparator's input pair and tail behind them, leave a white floor at SHOUT above the shaper
@@ -134,6 +133,12 @@ total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
     capacitance takes it. Each octave adds under 1% on its way there, so the bench now integrates
     the whole spectrum, 10 Hz to 10 GHz, and fails unless the last octave moves ENC by less than 1%
     (it prints that move as doubling_e_pct, 0.04% at tt).
+
+11. **Peaking outside 450 to 550 ns at the locked slow and fast corners:** 618.5 to 622.0 ns at
+    ss_hot, 589.1 to 592.7 ns at ss_cold and 382.1 to 385.0 ns at ff_cold, against 490.3 to
+    493.5 ns at tt (function bench, three mismatch samples a corner, extracted core). The cause is
+    that of item 9. The project row peaking_corners now holds every corner and is listed in
+    signoff/pending until the shaper's time constants can be adjusted.
 
 ## 4. Trim logic in ngspice
 
@@ -169,6 +174,21 @@ total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
    vlnggen shim fails it. The benches' failure messages (brisk.spicedata) now name the whole first
    failing log line, so the next such stop says what it saw.
 
+6. **Test pulses after the first started on a raised baseline** (function bench, schematic).
+   SHOUT before the second to fifth pulses sat 1.1 mV (0.8 LSB) above the first at tt and 1.3 to
+   1.5 mV at ss_hot and ss_cold. TP's fall injects -2 fC, whose shaper undershoot decays with the
+   core's 4.5 to 5 us time constant, and the next pulse came 8 us later. The logic now waits 20 us
+   after each pulse (`RECOVER_CYCLES` = 200): at most 0.055 LSB at ss_hot (project row
+   trim_baseline, extracted core, three samples a corner). A search takes about 121 us with one
+   injection per step and 784 us with seven. Repeated injections on one bit wait 20.1 us rather
+   than 22.1 us, about 0.09 LSB at ss_hot from the measured decay; no row holds that case.
+7. **The trim bench grew to 328 s a sample** with the longer search (tt, extracted core), because
+   each of its eight bisection runs repeated the whole search to bring the logic back to its code.
+   The logic's stimulus can now hold a preset code on TRIM through the same bridges and kit
+   buffers, so the bisection runs 11 us at the held code, and the search is repeated once at the
+   end to check that it reaches the same code. Two samples at tt gave the same codes and
+   thresholds to the last printed digit in 147 s instead of 360 s.
+
 ## 5. Model
 
 1. **The model's operating point diverged** (IN at -1.5e16 V). The feedback pair's current
@@ -178,6 +198,11 @@ total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
    0.6% over 140 us.
 3. **A two-pole shaper fit was off by up to 7%.** The shaper amplifier's own pole (20 to 38 ns) was
    added to the model.
+
+4. **The model bench stopped on the extracted core.** Its open-loop run instantiates `csa`, which
+   the flat extracted core does not have. Where that cell is missing, the open-loop gain and
+   bandwidth now come from the charge amplifier's schematic (printed as `openloop_schematic = 1`),
+   and the closed-loop runs that the model is fitted to and compared with keep the extracted core.
 
 ## 6. Drawn core
 
