@@ -5,6 +5,7 @@ import re
 import sys
 from pathlib import Path
 
+from .results_table import replace_marked
 from .spicedata import MeasurementError, NUMBER
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -44,12 +45,7 @@ def table(schematic, extracted):
 
 
 def update(document, schematic, extracted):
-    text = Path(document).read_text()
-    if BEGIN not in text or END not in text:
-        raise MeasurementError(f"{document} has no comparison markers")
-    body = table(schematic, extracted)
-    text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text, flags=re.S)
-    Path(document).write_text(text)
+    replace_marked(document, BEGIN, END, table(schematic, extracted))
 
 
 if __name__ == "__main__":

@@ -17,24 +17,26 @@ END = "<!-- end of results -->"
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "flow on sky130_fd_sc_hd"}
 
 
-def drawn(config):
-    """Names of the cells that a configuration and its includes simulate from their layout."""
-    found, todo = [], [Path(config)]
+def configurations(config):
+    """The parsed configuration and each file it includes, in turn."""
+    todo = [Path(config)]
     while todo:
         data = tomllib.loads(todo.pop(0).read_text())
         if "include" in data:
             todo.append(Path(data["include"]))
-        found += [cell["name"] for cell in data.get("cell", []) if cell.get("layout") or cell.get("extracted")]
-    return found
+        yield data
+
+
+def drawn(config):
+    """Names of the cells that a configuration and its includes simulate from their layout."""
+    return [cell["name"] for data in configurations(config) for cell in data.get("cell", [])
+            if cell.get("layout") or cell.get("extracted")]
 
 
 def rows(config):
     """(name, limit text, unit, stretch, corners, source, bench) of every [[spec]] row in the configuration and its includes."""
-    found, todo = [], [Path(config)]
-    while todo:
-        data = tomllib.loads(todo.pop(0).read_text())
-        if "include" in data:
-            todo.append(Path(data["include"]))
+    found = []
+    for data in configurations(config):
         for row in data.get("spec", []):
             bounds = [f"{word} {row[key]:g}" for key, word in (("min", ">="), ("max", "<=")) if key in row]
             corners = row.get("corners") or (["tt"] if row.get("samples") else list(CORNERS))
@@ -101,12 +103,17 @@ def table(config, values_csv):
     return "\n".join(lines)
 
 
+def replace_marked(document, begin, end, body):
+    """Put body between the begin and end markers of a document, which must hold both."""
+    text = Path(document).read_text()
+    if begin not in text or end not in text:
+        raise MeasurementError(f"{document} has no markers {begin}")
+    text = re.sub(re.escape(begin) + ".*?" + re.escape(end), lambda _: f"{begin}\n{body}\n{end}", text, flags=re.S)
+    Path(document).write_text(text)
+
+
 def update(readme, config, values_csv):
-    text = Path(readme).read_text()
-    if BEGIN not in text or END not in text:
-        raise MeasurementError(f"{readme} has no results markers")
-    body = table(config, values_csv)
-    Path(readme).write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: f"{BEGIN}\n{body}\n{END}", text, flags=re.S))
+    replace_marked(readme, BEGIN, END, table(config, values_csv))
 
 
 if __name__ == "__main__":

@@ -78,29 +78,28 @@ def test_main_scales_each_leakage_by_its_own_gain(tmp_path, capsys):
     assert lines[6].endswith("m.xdut.xcore.xkrum.xm4 5000 e-")
 
 
-def test_missing_or_garbled_spectra_fail(tmp_path):
+DAMAGES = {
+    "no spectrum at 0 nA": lambda folder: (folder / "noise0.txt").unlink(),
+    "a spectrum with nan": lambda folder: (folder / "noise20.txt").write_text("10 1e-8\n100 nan\n"),
+    "no gain in the log": lambda folder: (folder / "run.log").write_text(LISTING),
+    "no contributions": lambda folder: (folder / "run.log").write_text(
+        "signal_v_per_e = 1e-6\nsignal0_v_per_e = 2e-6\nonoise_total = 1e-3\n"),
+}
+
+
+@pytest.mark.parametrize("damage", DAMAGES.values(), ids=DAMAGES.keys())
+def test_a_damaged_run_fails(tmp_path, damage):
     write_run(tmp_path)
-    (tmp_path / "noise0.txt").unlink()
+    damage(tmp_path)
     with pytest.raises(MeasurementError):
         main(tmp_path)
-    write_run(tmp_path)
-    (tmp_path / "noise20.txt").write_text("10 1e-8\n100 nan\n")
-    with pytest.raises(MeasurementError):
-        main(tmp_path)
+
+
+def test_garbled_spectra_and_listings_fail():
     frequency = np.logspace(1, 10, 181)
     with pytest.raises(MeasurementError):
         band_power(frequency[::-1], np.full_like(frequency, 1e-8), 1e6)
     with pytest.raises(MeasurementError):
         band_power(frequency, np.full_like(frequency, 1e-8), 2e10)
-
-
-def test_listing_without_contributions_fails(tmp_path):
     with pytest.raises(MeasurementError):
         contributions("onoise_total = 1e-3\n")
-    (tmp_path / "run.log").write_text(LISTING)
-    with pytest.raises(MeasurementError):
-        main(tmp_path)
-    write_run(tmp_path)
-    (tmp_path / "run.log").write_text("signal_v_per_e = 1e-6\nsignal0_v_per_e = 2e-6\nonoise_total = 1e-3\n")
-    with pytest.raises(MeasurementError):
-        main(tmp_path)
