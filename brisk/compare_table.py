@@ -34,13 +34,12 @@ def figure(run, bench, corner, name):
 
 
 def table(schematic, extracted):
-    lines = ["| figure | unit | corner | schematic | extracted core | change |", "|---|---|---|---|---|---|"]
+    lines = ["| figure | unit | corner | schematic | extracted core | difference |", "|---|---|---|---|---|---|"]
     for label, bench, name, unit in FIGURES:
         for corner in CORNERS:
             before = figure(schematic, bench, corner, name)
             after = figure(extracted, bench, corner, name)
-            change = f"{100 * (after / before - 1):+.1f}%" if before else "-"
-            lines.append(f"| {label} | {unit} | {corner} | {before:.4g} | {after:.4g} | {change} |")
+            lines.append(f"| {label} | {unit} | {corner} | {before:.4g} | {after:.4g} | {after - before:+.3g} |")
     return "\n".join(lines)
 
 

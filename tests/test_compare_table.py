@@ -34,13 +34,13 @@ def test_later_value_wins_and_a_longer_name_is_not_taken(tmp_path):
     assert figure(tmp_path, "noise", "tt", "enc_e") == 2
 
 
-def test_change_is_extracted_over_schematic(tmp_path):
+def test_difference_is_extracted_less_schematic(tmp_path):
     schematic = write_run(tmp_path / "schematic", 1.0)
     extracted = write_run(tmp_path / "extracted", 1.1)
     lines = table(schematic, extracted).splitlines()
-    assert lines[2] == "| ENC at 20 nA | e- rms | tt | 1 | 1.1 | +10.0% |"
+    assert lines[2] == "| ENC at 20 nA | e- rms | tt | 1 | 1.1 | +0.1 |"
     # swapped runs give the opposite sign
-    assert table(extracted, schematic).splitlines()[2].endswith("| -9.1% |")
+    assert table(extracted, schematic).splitlines()[2].endswith("| -0.1 |")
 
 
 def test_update_replaces_only_the_marked_part(tmp_path):
@@ -51,7 +51,7 @@ def test_update_replaces_only_the_marked_part(tmp_path):
     update(document, schematic, extracted)
     text = document.read_text()
     assert text.startswith("before\n") and text.endswith("after\n") and "stale table" not in text
-    assert "| +100.0% |" in text
+    assert "| ENC at 20 nA | e- rms | tt | 1 | 2 | +1 |" in text
 
 
 def test_missing_or_garbled_figures_fail(tmp_path):
