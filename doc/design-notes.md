@@ -24,8 +24,9 @@ and would add about 190 e- of 1/f noise alone.
 Because the pair is held balanced, M1 carries I_K/2 = 15 nA and M4 carries I_K/2 + I_L = 35 nA at
 20 nA of leakage, against 5 nA and 25 nA in the classic network. The Krummenacher devices together
 are therefore a little larger than the sensor's own shot noise. The noise bench prints the
-contributions by device (`brisk.post_noise`). At 20 nA and the final sizes they are these, in
-electrons, with the stacked pieces of a device summed.
+contributions by device (`brisk.post_noise`). At 20 nA and the final sizes they were these on the
+schematic, in electrons, with the stacked pieces of a device summed, before the noise band was
+widened (section 3, item 10) and the core drawn.
 
 | source | tt | ss_hot |
 |---|---|---|
@@ -37,11 +38,16 @@ electrons, with the stacked pieces of a device summed.
 | shaper feedback resistor | 66 | 77 |
 | Krummenacher tail | 59 | 71 |
 | CSA NMOS load | 48 | 50 |
-| total (noise bench) | 495 | 550 |
+| total (noise bench, up to 200 MHz) | 495 | 550 |
+| total, 10 Hz to 10 GHz, schematic | 503 | 560 |
+| total, 10 Hz to 10 GHz, extracted core | 511 | 569 |
 
-The limit is 600 e- at every corner. The levers left are a degenerated M4 (the largest device
-term) and a larger differentiator capacitor, which loads the charge amplifier. At zero leakage the
-total is 342 e- at tt and 380 e- at ss_hot, against the 350 e- stretch row.
+The last two rows come from `make compare`. The extracted core adds about 8 e- at tt and 9 e- at
+ss_hot. Its gain is 4 to 6% lower (datasheet, section 4.2), about what the 7.6 fF that the
+extraction puts across Cf accounts for (5% of 150 fF). The limit is 600 e- at every corner. The levers left are a
+degenerated M4 (the largest device term) and a larger differentiator capacitor, which loads the
+charge amplifier. At zero leakage the total is 359 e- at tt and 401 e- at ss_hot with the
+extracted core, against the 350 e- stretch row.
 
 ## 1. Core (charge amplifier and Krummenacher feedback)
 
