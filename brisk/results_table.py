@@ -68,6 +68,16 @@ def values(path):
     return found
 
 
+def worst_of(limit):
+    """The function that picks a row's worst value: the least margin to any of its bounds."""
+    bounds = [(word, float(number)) for word, number in re.findall(r"(>=|<=) (\S+)", limit)]
+    if not bounds:
+        return max
+    def margin(value):
+        return min(value - bound if word == ">=" else bound - value for word, bound in bounds)
+    return lambda numbers: min(numbers, key=margin)
+
+
 def cell(entries, worst):
     if not entries:
         return "not run"
@@ -84,7 +94,7 @@ def table(config, values_csv):
     lines = ["| row | limit | unit | " + " | ".join(CORNERS) + " | from | run |", "|---" * (len(CORNERS) + 5) + "|"]
     for name, limit, unit, stretch, corners, source, bench in rows(config):
         per = measured.get(name, {})
-        worst = min if limit.startswith(">=") else max
+        worst = worst_of(limit)
         cells = []
         for corner in CORNERS:
             entries = [entry for (where, _), items in per.items() if where == corner for entry in items]

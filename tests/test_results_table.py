@@ -100,3 +100,13 @@ def test_a_drawn_cell_is_named_as_extracted(tmp_path):
     # without the drawn cell the same run reads as the schematic
     config.write_text(LIMITS)
     assert "extracted" not in table(config, values)
+
+
+def test_a_two_sided_row_shows_the_value_nearest_or_beyond_either_bound(tmp_path):
+    config, values = write(tmp_path)
+    config.write_text(LIMITS.replace("min = 60", "min = 60\nmax = 100"))
+    for first, second, worst in (("70", "98", "98"), ("98", "70", "98"), ("55", "90", "55"), ("90", "55", "55")):
+        csv_text = CSV.replace("tt sample 1,70", f"tt sample 1,{first}").replace("tt sample 2,90", f"tt sample 2,{second}")
+        values.write_text(csv_text.replace("stability,tt,85", "stability,tt,80"))
+        stability = next(line for line in table(config, values).splitlines() if line.startswith("| stability"))
+        assert f"| {worst} (3 samples) |" in stability

@@ -52,7 +52,7 @@ change.
 | row | limit | unit | tt | ss_hot | ss_cold | ff_cold | from | run |
 |---|---|---|---|---|---|---|---|---|
 | supply_rejection | <= 100 | e- per mV | 59.76 | 67.86 | 69.01 | 56.45 | extracted core, other blocks schematic | psrr bench, sign-off run |
-| peaking_corners | >= 450 and <= 550 | ns | 490.3 (3 samples) | 618.5 (3 samples) | 589.1 (3 samples) | 382.1 (3 samples) | extracted core, other blocks schematic | function bench, sign-off run |
+| peaking_corners | >= 450 and <= 550 | ns | 490.3 (3 samples) | 622 (3 samples) | 592.7 (3 samples) | 382.1 (3 samples) | extracted core, other blocks schematic | function bench, sign-off run |
 | trim_baseline | <= 0.1 | LSB | 0.01024 (3 samples) | 0.05532 (3 samples) | 0.03917 (3 samples) | 0.006692 (3 samples) | extracted core, other blocks schematic | function bench, sign-off run |
 | slow_loop_stability | >= 60 | degrees | 86.92 | 86.56 | 86.16 | 87.16 | extracted core, other blocks schematic | slow_loop bench, sign-off run |
 | model_undershoot | <= 3 | % of the peak | 0.7692 | 0.6971 | 0.746 | 0.6482 | model, fitted to block runs (extracted core, other blocks schematic) | model bench, sign-off run |
