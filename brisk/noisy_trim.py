@@ -13,10 +13,10 @@ from .spicedata import MeasurementError, command_line, log_values, run_ngspice
 from .trim_bench import ROOT, deck_text
 
 CHARGE = 1.602176634e-19
-ENC = 495.0                # noise bench, tt, 20 nA (electrons rms)
-PEAKING = 489e-9           # function bench, tt
+ENC = 510.6                # noise bench, tt, 20 nA, extracted core (electrons rms)
+PEAKING = 491.7e-9         # function bench, tt, extracted core
 STEP = 10e-9               # noise sample interval
-LSB = 450.0                # trim step at tt, electrons
+LSB = 473.0                # trim step at tt: 1.397 mV at THR over 18.43 mV/fC, electrons
 TRIALS = 8
 SEARCH = {1: 126e-6, 7: 795e-6}
 
@@ -49,7 +49,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     jobs = [(ninj, seed) for ninj in SEARCH for seed in range(1, TRIALS + 1)]
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=min(8, os.cpu_count() or 1)) as pool:
         codes = list(pool.map(lambda job: trial(folder, header, netlist, *job), jobs))
     for ninj in SEARCH:
         found = [code for (n, _), code in zip(jobs, codes) if n == ninj]

@@ -84,10 +84,10 @@ recorded run that covers it. A finding whose cover is not built yet says so.
      - the logic waits 20 us after each test pulse
      - project row ``trim_baseline`` (at most 0.1 LSB at every corner; 0.055 LSB at worst, ss_hot); the logic's Icarus bench checks that TP stays low at least 20 us between pulses
    * - L5
-     - The recorded noisy trim spreads the code by 417 e- with one injection per step and 335 e- with seven, against 250 e-; the noise-free locked row reads 135 e-
+     - The recorded noisy trim spread the code by 417 e- with one injection per step and 335 e- with seven, against 250 e-; the noise-free locked row reads 135 e-
      - medium
-     - none yet: more injections per step or a counted 50% point on the last bits
-     - listed in signoff/pending; recorded run ``make noisy-trim``
+     - seven injections now spread by 167 e- since the trim waits for a settled baseline (L4); for one injection per step, none yet (a counted 50% point on the last bits)
+     - listed in signoff/pending (551 e- with one injection per step); recorded run ``make noisy-trim``
    * - L6
      - The Krummenacher slow loop (INTEG, M4, IN, CSAOUT, follower, pair) had no stability figure
      - medium

@@ -82,12 +82,11 @@ injections fired. The result is the highest code whose threshold lies below the 
 A search takes about 121 us with one injection per step and about 784 us with seven. The trimmed
 spread row is judged with one injection per step in a noise-free transient. In silicon the ENC
 (about 500 e-) exceeds the LSB, so decisions near the 50% point are coin tosses: production trim
-should use n_inj = 7. A recorded run (`make noisy-trim`) puts a seeded noise current of the
-channel's ENC at IN: over eight searches each, the code reached spreads by 0.93 LSB (417 e-) with
-one injection per step and by 0.74 LSB (335 e-) with seven, against 135 e- for the noise-free
+should use n_inj = 7. A recorded run (`make noisy-trim`, extracted core) puts a seeded noise current
+of the channel's ENC at IN: over eight searches each, the code reached spreads by 1.17 LSB (551 e-)
+with one injection per step and by 0.35 LSB (167 e-) with seven, against 138 e- for the noise-free
 trimmed spread over 20 mismatch samples. Eight searches are a small sample; the figures show the
-trend, not a yield. That record was made on the schematic core with the earlier 6 us settling
-time and has not been repeated.
+trend, not a yield.
 
 ## 4. Characteristics
 

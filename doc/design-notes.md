@@ -187,7 +187,10 @@ extracted core, against the 350 e- stretch row.
    after each pulse (`RECOVER_CYCLES` = 200): at most 0.055 LSB at ss_hot (project row
    trim_baseline, extracted core, three samples a corner). A search takes about 121 us with one
    injection per step and 784 us with seven. Repeated injections on one bit wait 20.1 us rather
-   than 22.1 us, about 0.09 LSB at ss_hot from the measured decay; no row holds that case.
+   than 22.1 us, about 0.09 LSB at ss_hot from the measured decay; no row holds that case. The
+   recorded noisy trim (`make noisy-trim`, extracted core) now spreads the code by 0.35 LSB
+   (167 e-) with seven injections, against 0.74 LSB before; with one injection per step it spreads
+   by 1.17 LSB (551 e-), where each decision near the 50% point is a coin toss.
 7. **The trim bench grew to 328 s a sample** with the longer search (tt, extracted core), because
    each of its eight bisection runs repeated the whole search to bring the logic back to its code.
    The logic's stimulus can now hold a preset code on TRIM through the same bridges and kit
