@@ -209,7 +209,7 @@ The picture is made by `make layout-png` (`layout/picture.py`) from the layout t
 
 The peaking time follows the shaper's passives: it is 618 to 622 ns at ss_hot, 589 to 593 ns at
 ss_cold and 382 to 385 ns at ff_cold, outside 450 to 550 ns, and nothing trims it yet. The trimmed
-threshold spread meets 250 e- noise-free, and with the channel's noise only at seven injections
-per step (167 e- in the recorded trim, against 551 e- with one). ENC at zero leakage exceeds the 350 e- stretch row at every corner but ff_cold.
-The comparator's delay exceeds 50 ns at 0.9 V input common mode at both ss corners. Only the core
-is drawn. The open items are listed in `signoff/pending`.
+threshold spread meets 250 e- noise-free, and with the channel's noise only at seven injections per
+step (167 e- in the recorded trim, against 551 e- with one). ENC at zero leakage exceeds the 350 e-
+stretch row at every corner but ff_cold. The comparator's delay exceeds 50 ns at 0.9 V input common
+mode at both ss corners. Only the core is drawn. The open items are listed in `signoff/pending`.
