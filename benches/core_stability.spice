@@ -15,7 +15,8 @@
 .param csa_i = 0
 
 * supply and pins, as in the channel's benches
-Vsupply     VDD    0      {vdd}
+Vsupply     vdd_src 0     {vdd}
+Rsupply     vdd_src VDD   0.5
 Iibias      VDD    IBIAS  dc 5u
 Iikrum      VDD    IKRUM  dc 30n
 Vvref       vrefs  0      dc 0.7
