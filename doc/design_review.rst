@@ -32,7 +32,7 @@ recorded run that covers it. A finding whose cover is not built yet says so.
      - A shaper sized for a step peaks at about 410 ns on the decaying CSA output
      - high
      - shaper time constants set from the measured CSA decay; a 4 fC hit in the function train
-     - rows ``peaking`` and ``function``; at the three crossings (``make crossings``, ``runs/crossings.txt``) peaking is 380 to 617 ns, outside the row, and is listed in signoff/pending
+     - rows ``peaking`` and ``function``; at the three crossings (``make crossings``, ``runs/crossings.txt``) peaking is 381 to 624 ns on the extracted core, outside the row, and is listed in signoff/pending, as is the project row ``peaking_corners``
    * - R4
      - A one-sided trim DAC left code 16 away from the global threshold
      - high
@@ -47,12 +47,12 @@ recorded run that covers it. A finding whose cover is not built yet says so.
      - Noise-free transients hide coin-toss trim decisions and comparator chatter
      - medium
      - row kept noise-free as specified; hysteresis sized against SHOUT noise; "below" hit at 0.8 fC
-     - recorded noisy-trim run (``make noisy-trim``, ``runs/noisy_trim.txt``): eight searches each at n_inj 1 and 7 with a seeded noise current of the channel's ENC at IN give a code spread of 0.93 and 0.74 LSB (417 and 335 e-), against 135 e- noise-free; row ``function``
+     - recorded noisy-trim run (``make noisy-trim``, ``runs/noisy_trim.txt``): eight searches each at n_inj 1 and 7 with a seeded noise current of the channel's ENC at IN give a code spread of 1.17 and 0.35 LSB (551 and 167 e-) on the extracted core, against 138 e- noise-free; row ``function``
    * - R7
      - Low-pass memory after 100 fC, cold start, unbonded ringing, leakage above I_K
      - low
      - no pseudo-resistor; slow loop bounded by the pile-up row
-     - rows ``pileup`` and ``startup``; the stability bench prints the unbonded phase margin (71 to 72 degrees); recorded run ``runs/leakage.txt`` (leakage 0 to 45 nA, 1.5 I_K: CSAOUT moves 6 mV, the 4 fC peak 0.03%)
+     - rows ``pileup`` and ``startup``; the stability bench prints the unbonded phase margin (74 to 75 degrees on the extracted core); recorded run ``runs/leakage.txt`` (leakage 0 to 45 nA, 1.5 I_K: CSAOUT moves 6 mV, the 4 fC peak 0.03%)
    * - S1
      - Leakage unbalances the classic pair: at I_K = 30 nA and I_L = 20 nA CSAOUT rests 0.32 V below VREFK and M2's gate would need about -0.02 V
      - high
