@@ -111,9 +111,9 @@ missing. It also needs `signoff`, the project's sign-off command (`signoff help`
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-The last whole CI run, in a fresh clone with an empty HOME, took 29 min 37 s on 8 cores: about
-2 minutes to build and test, 21 in the channel's rows, 8 in its planted faults and 1 for the
-core's sign-off. It ended in SIGNOFF OPEN for the channel (only the peaking time at the slow and
+The last whole CI run, in a fresh clone with an empty HOME, took 26 min 14 s on 8 cores: about
+2 minutes to build and test, 19 in the channel's rows, 6 in its planted faults and 1 for the
+core's sign-off (an earlier run of the same design took 29 min 37 s). It ended in SIGNOFF OPEN for the channel (only the peaking time at the slow and
 fast corners failed, which is pending) and SIGNOFF PASS for the core.
 
 ## 4. Layout of the repository
