@@ -10,6 +10,7 @@
 .include sensor.spice
 .include ../cells/bias.spice
 .include ../cells/shaper.spice
+.include die_code.spice
 
 .param csa_v = 0
 .param csa_i = 0
@@ -21,11 +22,19 @@ Iibias      VDD    IBIAS  dc 5u
 Iikrum      VDD    IKRUM  dc 30n
 Vvref       vrefs  0      dc 0.7
 Rvref       vrefs  VREF   1k
+Vpk3        pk3s   0      {pk3*vdd}
+Vpk2        pk2s   0      {pk2*vdd}
+Vpk1        pk1s   0      {pk1*vdd}
+Vpk0        pk0s   0      {pk0*vdd}
+Rpk3        pk3s   PK3    1k
+Rpk2        pk2s   PK2    1k
+Rpk1        pk1s   PK1    1k
+Rpk0        pk0s   PK0    1k
 
 * the core between its bias block, the sensor and the shaper
 Xbias       IBIAS  VREFK  IBCSA  IBSH   IBCMP  IBDAC  VDD    0      bias
 Xcore       IN     CSAO   CSAX   VREFK  IKRUM  IBCSA  VDD    0      core
-Xshaper     CSAX   SHOUT  SHOUT  VREF   IBSH   VDD    0      shaper
+Xshaper     CSAX   SHOUT  SHOUT  VREF   IBSH   PK3    PK2    PK1    PK0    VDD    0      shaper
 Xsensor     IN     0      sensor il=20n cdet=5p
 
 * wire estimates between blocks, as in the channel

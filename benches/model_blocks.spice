@@ -16,7 +16,7 @@
 * core in place, loaded as in the channel
 Xbias    IBIAS  VREFK  IBCSA  IBSH   IBCMP  IBDAC  VDD    0      bias
 Xcore    IN     CSAOUT CSAOUT VREFK  IKRUM  IBCSA  VDD    0      core
-Xshaper  CSAOUT SHOUT  SHOUT  VREF   IBSH   VDD    0      shaper
+Xshaper  CSAOUT SHOUT  SHOUT  VREF   IBSH   PK3    PK2    PK1    PK0    VDD    0      shaper
 Xcmpload SHOUT  VTH    OUT    IBCMP  VDD    0      comparator
 Rdac     IBDAC  0      500k
 Cwin     IN     0      60f
@@ -37,7 +37,7 @@ Rdac2    IBDAC2 0      500k
 * shaper: a 2 fC-sized step at 5 us, then steps into both limits
 .param sstep = 13.4m
 Vstep    STEPIN 0      pwl(0 1 5u 1 5.02u {1 - sstep} 60u {1 - sstep} 60.02u {0.5 - sstep} 100u {0.5 - sstep} 100.02u 1.5 230u 1.5)
-Xshaper2 STEPIN SHOUT2 SHOUT2 VREF   IBSH2  VDD    0      shaper
+Xshaper2 STEPIN SHOUT2 SHOUT2 VREF   IBSH2  PK3    PK2    PK1    PK0    VDD    0      shaper
 Cwsh2    SHOUT2 0      20f
 
 * comparator: slow triangle about a fixed INN

@@ -17,7 +17,7 @@
 .param qhit  = 1f
 .csparam qhit_val = {qhit}
 
-Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP channel
+Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP PK3 PK2 PK1 PK0 channel
 Xsensor  IN 0 sensor il={il}
 Ihit     0  IN  dc 0 ac 1 pulse(0 {qhit/10n} 2u 1n 1n 9n 1)
 

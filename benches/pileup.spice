@@ -10,7 +10,7 @@
 
 .param qbig = 100f
 
-Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP channel
+Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP PK3 PK2 PK1 PK0 channel
 Xsensor  IN 0 sensor il=20n
 Xbig     IN 0 hit q={qbig} t0=5u
 Xsmall   IN 0 hit q=10f    t0=35u

@@ -17,7 +17,7 @@
 .param slow_v = 0
 .param slow_i = 0
 
-Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP channel
+Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP PK3 PK2 PK1 PK0 channel
 Xsensor  IN 0 sensor il={leak}
 
 .control

@@ -21,7 +21,7 @@
 * the channel, loops broken
 Xbias       IBIAS  VREFK  IBCSA  IBSH   IBCMP  IBDAC  VDD    0      bias
 Xcore       IN     CSAO   CSAX   VREFK  IKRUM  IBCSA  VDD    0      core
-Xshaper     CSAX   SHO    SHX    VREF   IBSH   VDD    0      shaper
+Xshaper     CSAX   SHO    SHX    VREF   IBSH   PK3    PK2    PK1    PK0    VDD    0      shaper
 Xcomparator SHX    THR    OUT    IBCMP  VDD    0      comparator
 Xtrim_dac   VTH    THR    TRIM4  TRIM3  TRIM2  TRIM1  TRIM0  IBDAC  VDD    0      trim_dac
 Xinjector   TP     VTP    IN     VDD    0      injector

@@ -16,7 +16,7 @@ BENCH = """* core headroom at rest and at the largest excursion of a 100 fC hit
 .include "{root}/benches/supply.spice"
 .include "{root}/benches/static_pins.spice"
 .param qhit = 100f
-Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP channel
+Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP PK3 PK2 PK1 PK0 channel
 Xsensor  IN 0 sensor il=20n
 Xhit     IN 0 hit q={{qhit}} t0=2u
 .control

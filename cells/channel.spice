@@ -5,11 +5,11 @@
 * lists as cells; this file only joins them. FB and SHFB are tied to the
 * outputs here and kept apart only in the stability bench.
 
-.subckt channel IN OUT SHOUT VDD VSS IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP
+.subckt channel IN OUT SHOUT VDD VSS IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP PK3 PK2 PK1 PK0
 
 Xbias       IBIAS  VREFK  IBCSA  IBSH   IBCMP  IBDAC  VDD    VSS    bias
 Xcore       IN     CSAOUT CSAOUT VREFK  IKRUM  IBCSA  VDD    VSS    core
-Xshaper     CSAOUT SHOUT  SHOUT  VREF   IBSH   VDD    VSS    shaper
+Xshaper     CSAOUT SHOUT  SHOUT  VREF   IBSH   PK3    PK2    PK1    PK0    VDD    VSS    shaper
 Xcomparator SHOUT  THR    OUT    IBCMP  VDD    VSS    comparator
 Xtrim_dac   VTH    THR    TRIM4  TRIM3  TRIM2  TRIM1  TRIM0  IBDAC  VDD    VSS    trim_dac
 Xinjector   TP     VTP    IN     VDD    VSS    injector

@@ -15,7 +15,7 @@
 
 .csparam vdd_val = {vdd}
 
-Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP channel
+Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP PK3 PK2 PK1 PK0 channel
 Xsensor  IN 0 sensor il=20n
 {noise}
 

@@ -11,7 +11,7 @@
 .include ../benches/supply.spice
 .include ../benches/static_pins.spice
 
-Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP channel
+Xdut     IN OUT SHOUT VDD 0 IBIAS IKRUM VREF VTH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TP VTP PK3 PK2 PK1 PK0 channel
 Xsensor  IN 0 sensor il=20n
 Xhit1    IN 0 hit q=1f   t0=2u
 Xhit2    IN 0 hit q=2f   t0=32u
