@@ -10,7 +10,7 @@
 * because the edge bias moves the small plate more. Chosen for 27 C.
 
 .param pk_reset = 6
-.param pk_step  = {1/24}
+.param pk_step  = {1/27}
 .param rc_res   = {sw_sky130_fd_pr__res_high_po_rs / 325}
 .param rc_cap   = {sw_cap_mim_ca / 2e-15 * (22.2 + sw_cap_mim_dw*1e6) * (7.89 + sw_cap_mim_dw*1e6) / (22.35 * 8.04)}
 .param rc_die   = {rc_res * rc_cap}

@@ -5,7 +5,8 @@
 * Every source ramps from zero over 10 us and the run starts from zero (uic),
 * so the Krummenacher integrator starts empty. brisk.post_startup finds when
 * CSAOUT and SHOUT hold their baselines and whether the 4 fC hit at 4 ms is
-* counted.
+* counted. The peaking code is the configuration register's reset code, as
+* it is at power-up.
 
 .include ../cells/channel.spice
 .include sensor.spice
@@ -21,6 +22,7 @@ set noaskquit
 set wr_singlescale
 save v(xdut.csaout) v(shout) v(out)
 alterparam flat = 0
+alterparam pk = 6
 reset
 tran 50n 4.02m uic
 wrdata startup.txt v(xdut.csaout) v(shout) v(out)
