@@ -37,5 +37,12 @@ let after_peak = tran1.after_top - alone_base
 let alone_peak = alone_top - alone_base
 let deviation_pct = abs(after_peak / alone_peak - 1) * 100
 print after_peak alone_peak deviation_pct
+
+* its two parts, signed, in % of the isolated peak
+* The baseline left by the large hit and the 10 fC peak above that baseline
+* add up to the deviation before its sign is dropped.
+let baseline_shift_pct = (tran1.after_base - alone_base) / alone_peak * 100
+let peak_shift_pct = ((tran1.after_top - tran1.after_base) / alone_peak - 1) * 100
+print baseline_shift_pct peak_shift_pct
 .endc
 .end
