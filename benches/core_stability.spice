@@ -1,13 +1,16 @@
 * Brisk-Strip core stability bench: charge-amplifier loop gain on the core alone
 *-------------------------------------------------------------------------------
-* core_stability.spice  Loop gain between CSAOUT and FB, core loaded as in the channel
+* core_stability.spice  Loop gain between CSAOUT and FB, input unbonded
 *-------------------------------------------------------------------------------
 * The probe of the channel's stability bench sits between the core's CSAOUT
 * and FB ports. The bias block and the shaper are the channel's, from their
 * schematics, so the core sees its own bias lines and the shaper's input.
 * brisk.post_stability computes the margin from the two AC runs.
+*
+* IN is unbonded: no strip, so neither its capacitance nor its leakage, and
+* only the channel's wire estimate remains. The injector's 10 fF is left off
+* IN as well, because more input capacitance only raises the margin.
 
-.include sensor.spice
 .include ../cells/bias.spice
 .include ../cells/shaper.spice
 .include die_code.spice
@@ -31,11 +34,10 @@ Rpk2        pk2s   PK2    1k
 Rpk1        pk1s   PK1    1k
 Rpk0        pk0s   PK0    1k
 
-* the core between its bias block, the sensor and the shaper
+* the core between its bias block and the shaper
 Xbias       IBIAS  VREFK  IBCSA  IBSH   IBCMP  IBDAC  VDD    0      bias
 Xcore       IN     CSAO   CSAX   VREFK  IKRUM  IBCSA  VDD    0      core
 Xshaper     CSAX   SHOUT  SHOUT  VREF   IBSH   PK3    PK2    PK1    PK0    VDD    0      shaper
-Xsensor     IN     0      sensor il=20n cdet=5p
 
 * wire estimates between blocks, as in the channel
 Cwin        IN     0      60f
@@ -54,12 +56,12 @@ set wr_singlescale
 alterparam csa_v = 1
 reset
 ac dec 40 1 1g
-wrdata csa_voltage.txt v(csax) v(csao)
+wrdata unbonded_voltage.txt v(csax) v(csao)
 
 alterparam csa_v = 0
 alterparam csa_i = 1
 reset
 ac dec 40 1 1g
-wrdata csa_current.txt i(vcsa)
+wrdata unbonded_current.txt i(vcsa)
 .endc
 .end

@@ -19,7 +19,6 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 SOURCE = ROOT / "model" / "channel.va"
 OSDI = ROOT / "build" / "model" / "channel.osdi"
-CSA_SCHEMATIC = ROOT / "cells" / "csa.spice"
 
 # A failed operating point silently becomes a transient one
 # stimuli, as the decks apply them
@@ -36,6 +35,8 @@ PULSE = 10e-9                           # the sensor's current pulse
 STEP_START = 5e-6                       # the shaper's small step
 LIMIT_WINDOW = (60e-6, 230e-6)          # the shaper's steps into its limits
 TRIANGLE = (110e-6, 190e-6)             # the comparator's triangle
+RAIL_PLATEAUS = (8e-6, 14e-6)           # ends of the open-loop drive's 0.2 V and 0.3 V steps
+RAIL_FLAT = 10e-3                       # largest move of CSAOUT between them at its limit
 
 # hit train
 TRAIN_SEED = 20260
@@ -195,16 +196,27 @@ def model_parameters(core, shaper, a0, gbw, discharge, csalo, csahi, shlo, shhi,
             "tshamp": shaper["tshamp"], "shbase": shaper["shbase"], "shlo": shlo, "shhi": shhi}
 
 
-def openloop_cells(netlist_text):
-    """The charge amplifier's schematic, where the netlist holds no csa of its own; else nothing.
+def upper_limit(time, inp, csaout, rest):
+    """CSAOUT's upper limit from the open-loop run's two plateaus, IN 0.2 V and 0.3 V below rest.
 
-    A flat extracted core has no csa cell, so its open-loop gain is taken from
-    the schematic; the closed-loop runs, which the model must match, keep the
-    extracted core.
+    The limit is CSAOUT on the deeper plateau. Both plateaus must agree within
+    RAIL_FLAT, or the output has not reached its limit.
     """
-    if re.search(r"(?im)^\s*\.subckt\s+csa\s", netlist_text):
-        return ""
-    return CSA_SCHEMATIC.read_text()
+    time, inp, csaout = (np.asarray(array, float) for array in (time, inp, csaout))
+    if time.ndim != 1 or time.shape != inp.shape or time.shape != csaout.shape or np.any(np.diff(time) <= 0):
+        raise MeasurementError("the open-loop run needs rising times, one IN and one CSAOUT each")
+    if not (np.all(np.isfinite(inp)) and np.all(np.isfinite(csaout))):
+        raise MeasurementError("the open-loop run is not finite")
+    drive = [rest_value(time, inp, end) for end in RAIL_PLATEAUS]
+    level = [rest_value(time, csaout, end) for end in RAIL_PLATEAUS]
+    if not drive[1] < drive[0] - 0.05:
+        raise MeasurementError("IN does not fall from the first plateau to the second")
+    if abs(level[1] - level[0]) > RAIL_FLAT:
+        raise MeasurementError(f"CSAOUT moves {abs(level[1] - level[0]) * 1e3:.3g} mV between the plateaus: "
+                               "it is not at its limit")
+    if level[1] <= rest:
+        raise MeasurementError("CSAOUT's upper limit is not above its rest level")
+    return level[1]
 
 
 def model_card(parameters):
@@ -387,15 +399,16 @@ def main():
     window = (triangle_time >= TRIANGLE[0]) & (triangle_time <= TRIANGLE[1])
     hysteresis_v = hysteresis(triangle_time[window], triangle_in[window], triangle_out[window], vdd / 2)
 
-    # open-loop gain at the core's operating point
+    # open-loop gain and upper limit at the core's operating point, loaded as in the channel
     offset = core["vrest"] - vin
-    amplifier = openloop_cells(Path(netlist).read_text())
-    run_deck(folder, "model_openloop", bench_text("model_openloop.spice", header, netlist, amplifier,
+    run_deck(folder, "model_openloop", bench_text("model_openloop.spice", header, netlist,
                                                   replacements={"csaoffset = 0.5": f"csaoffset = {offset:.9g}"}))
     frequency, magnitude = table(folder, "model_openloop.txt", 1).T
     a0, gbw = open_loop(frequency, magnitude)
+    rail_time, rail_in, rail_out = table(folder, "model_rail.txt", 2).T
+    csahi = upper_limit(rail_time, rail_in, rail_out, core["vrest"])
 
-    parameters = model_parameters(core, shaper, a0, gbw, discharge, csalo, vdd, shlo, shhi, vin)
+    parameters = model_parameters(core, shaper, a0, gbw, discharge, csalo, csahi, shlo, shhi, vin)
     card = model_card(parameters)
     rests = {"{vin_rest}": f"{vin:.9g}", "{vcsa_rest}": f"{core['vrest']:.9g}"}
 
@@ -444,7 +457,6 @@ def main():
     for charge, transistor, model in zip(CHANNEL_CHARGES_FC, channel_peaks, model_peaks):
         print(f"peak_{charge}fc_mv = {transistor * 1e3:.6g}")
         print(f"model_peak_{charge}fc_mv = {model * 1e3:.6g}")
-    print(f"openloop_schematic = {int(bool(amplifier))}")
     print(f"train_hits = {len(hit_times)}")
     print(f"run_s = {monotonic() - began:.4g}")
     print(f"undershoot_pct = {undershoot:.6g}")

@@ -2,14 +2,15 @@
 # test_model.py  Model bench fits, figures and refusals
 # ------------------------------------------------------------------------------
 import math
+import re
 
 import numpy as np
 import pytest
 
-from brisk.model_bench import (INPUT_CAPACITANCE, agreement_percent, all_values, comparator_state,
-                               core_response, count_loss_percent, fit_core, fit_shaper, hit_train,
-                               hysteresis, largest_slope, model_parameters, open_loop, openloop_cells,
-                               pwl_hits, shaper_response, undershoot_percent)
+from brisk.model_bench import (BENCHES, INPUT_CAPACITANCE, RAIL_PLATEAUS, agreement_percent, all_values,
+                               comparator_state, core_response, count_loss_percent, fit_core, fit_shaper,
+                               hit_train, hysteresis, largest_slope, model_parameters, open_loop, pwl_hits,
+                               shaper_response, undershoot_percent, upper_limit)
 from brisk.spicedata import FAILURES, MeasurementError
 
 
@@ -244,7 +245,44 @@ def test_a_clean_log_passes():
     assert not FAILURES.search("Note: Dynamic gmin stepping completed\nNo. of Data Rows : 10\nchannel_peak = 0.02\n")
 
 
-def test_open_loop_takes_the_schematic_only_without_a_csa_cell():
-    assert openloop_cells(".subckt csa IN CSAOUT IBCSA VDD VSS\nX1 a b c d e\n.ends\n.subckt core IN\n.ends") == ""
-    flat = openloop_cells(".subckt core IN CSAOUT FB\nX0 IN xcsa_fold VSS VSS sky130_fd_pr__nfet_01v8\n.ends")
-    assert ".subckt csa IN CSAOUT IBCSA VDD VSS" in flat
+def rail_run(levels, drive=(0.3, 0.2)):
+    """Open-loop run: IN from 0.5 V to drive[0] at 2 us and drive[1] at 8 us, CSAOUT from 1.0 V to levels."""
+    time = np.arange(0, 14e-6 + 1e-9, 10e-9)
+    inp = np.select([time < 2e-6, time < 8e-6], [0.5, drive[0]], drive[1])
+    csaout = np.select([time < 2e-6, time < 8e-6], [1.0, levels[0]], levels[1])
+    return time, inp, csaout
+
+
+def test_upper_limit_is_the_deeper_plateau():
+    assert upper_limit(*rail_run((1.7736, 1.7749)), 1.0) == pytest.approx(1.7749, abs=1e-6)
+
+
+@pytest.mark.parametrize("levels", [(1.75, 1.775), (1.775, 1.75)])
+def test_upper_limit_refuses_an_output_still_moving_either_way(levels):
+    with pytest.raises(MeasurementError):
+        upper_limit(*rail_run(levels), 1.0)
+
+
+def test_upper_limit_refuses_a_drive_that_rises_or_a_limit_below_rest():
+    with pytest.raises(MeasurementError):
+        upper_limit(*rail_run((1.77, 1.77), drive=(0.2, 0.3)), 1.0)
+    with pytest.raises(MeasurementError):
+        upper_limit(*rail_run((0.9, 0.9)), 1.0)
+
+
+def test_upper_limit_refuses_garbled_runs():
+    time, inp, csaout = rail_run((1.77, 1.77))
+    with pytest.raises(MeasurementError):
+        upper_limit(time, inp, np.where(time > 13e-6, np.nan, csaout), 1.0)
+    with pytest.raises(MeasurementError):
+        upper_limit(time[:-1], inp, csaout, 1.0)
+    short = time < 10e-6
+    with pytest.raises(MeasurementError):
+        upper_limit(time[short], inp[short], csaout[short], 1.0)
+
+
+def test_open_loop_deck_steps_end_on_the_plateaus():
+    deck = (BENCHES / "model_openloop.spice").read_text()
+    words = re.search(r"(?im)^Vdrive\s.*\bpwl\(([^)]*)\)", deck)[1].split()
+    points = {float(moment.rstrip("u")) * 1e-6: float(level) for moment, level in zip(words[::2], words[1::2])}
+    assert [points.get(round(end, 12)) for end in RAIL_PLATEAUS] == [-0.2, -0.3]
