@@ -35,6 +35,7 @@ The channel's pins are listed below with their nominal levels at typical.
 | TRIM4..TRIM0 | digital in | code 16 | threshold trim, TRIM4 the MSB; the threshold rises with the code |
 | TP | digital in | low | test pulse: +2 fC on a rising edge, -2 fC on a falling one |
 | VTP | analog in | 0.2 V | test-pulse step; the test charge is Cinj x VTP |
+| PK3..PK0 | digital in | die's code | peaking setting, PK3 the MSB; one code for the whole die from the configuration register, whose reset code is 6 |
 
 VTH = VREF + 28 mV puts code 16 near 2 fC at typical. It allows for the comparator's rising trip,
 which lies half its hysteresis (about 7 mV) above THR, and for SHOUT resting 4 mV below VREF.
@@ -55,9 +56,10 @@ the rows are met at 30 nA.
 ### 3.2 Shaper and comparator
 
 The shaper is a MIM differentiator and a resistor into an active RC integrator (477 kohm and 1 pF,
-3.69 Mohm and 129 fF), with its baseline at VREF. Its time constants are set for the charge
-amplifier's 4.5 us decay, so the channel peaks near 490 ns at typical. The comparator compares
-SHOUT with THR = VTH + (code - 16) x 1.4 mV (the LSB at typical, about 440 e-).
+3.69 Mohm and 129 fF at the reset code), with its baseline at VREF. Its time constants are set for
+the charge amplifier's 4.5 us decay, so the channel peaks near 500 ns at typical. Both resistors
+scale with the peaking code (section 3.4). The comparator compares SHOUT with
+THR = VTH + (code - 16) x 1.4 mV (the LSB at typical, about 440 e-).
 
 ### 3.3 Trim procedure
 
@@ -87,6 +89,53 @@ of the channel's ENC at IN: over eight searches each, the code reached spreads b
 with one injection per step and by 0.35 LSB (167 e-) with seven, against 138 e- for the noise-free
 trimmed spread over 20 mismatch samples. Eight searches are a small sample; the figures show the
 trend, not a yield.
+
+### 3.4 Peaking setting
+
+The shaper's time constants are products of res_high_po and MIM values, so without a setting the
+peaking time follows the die's passives. The pins PK3..PK0 scale R1 and Rf together: each is a
+fixed part and four binary segments of unit strips at the SUM end, and a segment is shorted while
+its bit is low. One code step is 1/27 of the reset value (3.7%), and the codes span 0.77 to 1.32
+of it. The switches' gates are driven from VDD through a 1 Mohm and 6.8 pF filter, so that supply
+ripple does not reach SUM through them. The gain follows the code (section 4.4), and the trim runs
+after the code is set, so the trimmed threshold in electrons holds.
+
+The passives' corner is common to a die, so one code is set per die from the wafer's
+process-control measurements, chosen for 27 C. The product
+
+rc = (Rs / 325 ohm/sq) x (Ca / 2.0 fF/um2) x (22.2 + dw)(7.89 + dw) / (22.35 x 8.04)
+
+is formed from the res_high_po sheet resistance Rs, the MIM capacitance per area Ca and the MIM
+edge bias dw (in um, 0.15 um nominal), and the table below gives the code, 6 + (rc^-0.79 - 1) x 27
+rounded to the nearest whole code. The peaking time follows only rc^0.79, because the charge
+amplifier's decay and Rf's substrate capacitance do not scale with the shaper's time constants.
+In simulation the same table is `benches/die_code.spice`, an expression of the kit's corner values
+of these quantities, which every bench includes. The scale is the nominal time constant of the
+code relative to the reset code.
+
+| rc | code | scale |
+|---|---|---|
+| 1.334 and above | 0 | 0.778 |
+| 1.260 to 1.334 | 1 | 0.815 |
+| 1.192 to 1.260 | 2 | 0.852 |
+| 1.131 to 1.192 | 3 | 0.889 |
+| 1.075 to 1.131 | 4 | 0.926 |
+| 1.024 to 1.075 | 5 | 0.963 |
+| 0.977 to 1.024 | 6 | 1.000 |
+| 0.934 to 0.977 | 7 | 1.037 |
+| 0.894 to 0.934 | 8 | 1.074 |
+| 0.857 to 0.894 | 9 | 1.111 |
+| 0.823 to 0.857 | 10 | 1.148 |
+| 0.791 to 0.823 | 11 | 1.185 |
+| 0.761 to 0.791 | 12 | 1.222 |
+| 0.733 to 0.761 | 13 | 1.259 |
+| 0.707 to 0.733 | 14 | 1.296 |
+| below 0.707 | 15 | 1.333 |
+
+The code holds from 0 to 70 C. res_high_po's temperature coefficient moves the peaking time by
+about +-2.5% over that range, and a replica RC counted by the trim logic, which would follow the
+temperature too, is not built. The start-up bench runs at the reset code, as a die does before its
+register is written.
 
 ## 4. Characteristics
 
