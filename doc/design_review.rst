@@ -6,6 +6,9 @@ Brisk-Strip design review record
 
 The plan was reviewed before any circuit existed, a second set of cases was read against it later,
 and a review of the first landing (the whole channel on the schematic) added the cases L1 to L8.
+A review of the drawn core added D1 to D9, and a review of the plan for the peaking setting and
+the channel column P1 to P5. Figures are from the sign-off run on the extracted core with the
+other blocks from their schematics, at the die's peaking code, unless another run is named.
 The table below gives each failing case, its severity, the change made, and the test, row or
 recorded run that covers it. A finding whose cover is not built yet says so.
 
@@ -32,7 +35,7 @@ recorded run that covers it. A finding whose cover is not built yet says so.
      - A shaper sized for a step peaks at about 410 ns on the decaying CSA output
      - high
      - shaper time constants set from the measured CSA decay; a 4 fC hit in the function train
-     - rows ``peaking`` and ``function``; at the three crossings (``make crossings``, ``runs/crossings.txt``) peaking is 381 to 624 ns on the extracted core, outside the row, and is listed in signoff/pending, as is the project row ``peaking_corners``
+     - rows ``peaking`` and ``function``; project row ``peaking_corners`` at every corner at the die's peaking code (P3); at the three crossings (``make crossings``, ``runs/crossings.txt``) peaking is 491 to 520 ns at their codes, against 381 to 624 ns before the peaking setting
    * - R4
      - A one-sided trim DAC left code 16 away from the global threshold
      - high
@@ -76,8 +79,8 @@ recorded run that covers it. A finding whose cover is not built yet says so.
    * - L3
      - A 4 fC hit peaks at about 620 ns at ss_hot, 590 ns at ss_cold and 383 ns at ff_cold (res_high_po and MIM corners), outside 450 to 550 ns; only the crossings were listed
      - medium
-     - none yet: the shaper's time constants are not adjustable
-     - project row ``peaking_corners`` at every corner with three samples, listed in signoff/pending with its figures
+     - the peaking setting: both shaper resistors scale with a 4-bit code set per die from its passives (P1 to P4)
+     - project row ``peaking_corners`` at every corner with three samples, met at the die's code; the function bench prints the peaking at the reset code beside it
    * - L4
      - The trim's second to fifth test pulses started from a baseline 1.1 mV (0.8 LSB) above the first at tt, because 6 us after TP's fall the shaper was still in the -2 fC step's undershoot
      - medium
@@ -103,3 +106,73 @@ recorded run that covers it. A finding whose cover is not built yet says so.
      - low
      - ``make`` is the main job (installs what is missing, then runs the channel at typical) and ``make test`` the tests, which CI runs
      - README, section 3; ``.ci/run`` calls ``make test``
+   * - D1
+     - The pair's pieces XM2a XM2b XM1b XM1a over XM1d XM1c XM2c XM2d put the two drain pieces 63 um apart, so the centres of M1 and M2 weighted by stack position are about 24 um apart; no dummies end the pair, follower or S1/S2 rows, and the well enclosure differs (0.6 against 1.6 um)
+     - medium
+     - none yet: the core is redrawn in the channel column
+     - not built; listed in signoff/pending (``channel_column``)
+   * - D2
+     - The res_high_po array has no end dummies, and the strips setting the fold mirror (XRPD) and NCASC (XRNC) stand alone
+     - low
+     - none yet: the core is redrawn in the channel column
+     - not built; listed in signoff/pending (``channel_column``)
+   * - D3
+     - Metal4 density 1.3% and metal5 empty over Cf and IN, with no fill block: chip fill or a metal5 bus would couple into IN
+     - medium
+     - none yet: a metal5 VSS shield in the redrawn core
+     - not built; listed in signoff/pending (``channel_column``)
+   * - D4
+     - All eight ports sit inside the core, so it cannot be placed in a channel column, and the FB to CSAOUT tie must cross IN
+     - medium
+     - none yet: the channel column
+     - not built; listed in signoff/pending (``channel_column``)
+   * - D5
+     - With the logic's comparator input tied low the search walks to code 0 and the function row still read 0 wrong outcomes: the nearest hits (0.8 and 3 fC) accept codes from about 0 to 27
+     - high
+     - hits at 0.85 and 1.15 of the corner's own test charge Cinj x VTP, computed in the deck from the kit's MIM parameters (1.64 fC at cap low, 2.43 fC at cap high); every hit is judged against that charge
+     - rows ``function_typical`` and ``function`` at every corner; recorded run ``make broken-comparator`` (``runs/broken_comparator.txt``): with the input tied low the search ends at code 0 and the row reads 1 wrong outcome at tt (the 0.85 hit fires)
+   * - D6
+     - The pile-up figure is the net of a raised baseline (+1.36% at tt) and a peak 0.26% low from its own baseline, so one can hide the other
+     - low
+     - the row keeps the net, which the comparator sees; the bench prints both parts
+     - the pile-up bench prints ``baseline_shift_pct`` and ``peak_shift_pct`` beside ``deviation_pct`` at every corner (+1.26% and -0.25% at tt)
+   * - D7
+     - The core's phase-margin row repeated the channel's stability probe on the same loop
+     - low
+     - the core's row takes the unbonded input (no strip capacitance or leakage, the 60 fF wire at IN), bound 60 degrees
+     - row ``core_phase_margin`` in ``signoff/core.toml``: 73.98, 73.86 and 74.47 degrees at tt, ss_hot and ff_cold
+   * - D8
+     - A pending row stood on a trap that was wrong (the generator's w), and the MIM extraction row gave the whole wire capacitance as the artefact
+     - low
+     - ``known_traps_width`` left signoff/pending; ``mim_extraction`` now gives 7.14 fF of Cf's 7.56 fF and 43.9 fF of CSAOUT's 53.7 fF as the metal3 to metal4 overlap
+     - signoff/pending
+   * - D9
+     - The model's open-loop fit took a typed 1.2 pF load and set the amplifier's upper limit to VDD
+     - low
+     - the open-loop run loads CSAOUT with the simulated shaper and comparator (the fitted bandwidth at tt went from 417 to 696 MHz) and fits the upper limit from CSAOUT's plateau with IN pulled 0.3 V low (1.775 V at tt)
+     - rows ``model_agreement``, ``inl_model`` and ``model_undershoot``; tests of the limit fit in ``tests/test_model.py``; the planted fault ``input_wire_unit.patch`` still fails ``model_agreement``
+   * - P1
+     - Peaking switches sized to 1% of each segment are about 10 um wide, and with gates tied to the supply they couple VDD ripple into SUM by Cg/Cf, about 30 to 60 e- per mV at ss_cold
+     - medium
+     - switches sized against the whole string (R1: four NMOS of 10.5/0.15, 270 ohm each at ss_hot, under 0.2% of R1 together; Rf: transmission gates of 1.75 and 3.5 um, 1.8 kohm each); gates and the gates' PMOS wells on a level filtered from VDD by 1 Mohm and 6.8 pF
+     - project row ``supply_rejection`` at every corner at the die's code; recorded mode run ``make modes`` (``runs/modes.txt``): 61.3 to 68.4 e- per mV over all 16 codes at tt; design notes, section 7, item 3
+   * - P2
+     - A code chosen per corner at that corner's temperature hides the +-2.5% that res_high_po's temperature coefficient moves the peaking from 0 to 70 C
+     - medium
+     - one code per die, chosen for 27 C from the die's passives (the code table); steps of at most 4.5% of the default
+     - project row ``peaking_code`` (the table's code against a search nearest 500 ns at 27 C on the core and shaper, within one step at every corner); project row ``peaking_corners`` at 0 and 70 C; ``runs/modes.txt`` (steps 2.8 to 4.48% at tt)
+   * - P3
+     - With every row at the default code, ss_hot keeps 622 ns and no row runs the code a die would get
+     - high
+     - every bench includes the code table (``benches/die_code.spice``) and runs at the die's code; the start-up bench at the register's reset code
+     - every row of the channel; project row ``peaking_corners`` (450 to 550 ns at every corner, three samples); the function bench prints the peaking at the reset code beside it; ``make crossings`` (491 to 520 ns at the three crossings)
+   * - P4
+     - Choosing the code from SHOUT needs a monitor the column does not have, and a probe on SHOUT moves the shaper's output pole
+     - medium
+     - the code comes from the wafer's process-control figures of res_high_po sheet resistance and MIM capacitance by a table (datasheet, section 3.4); a replica RC counted by the logic is left for later
+     - the code table in the datasheet and ``benches/die_code.spice``; project row ``peaking_code``
+   * - P5
+     - Abutted columns share their rails, so nothing enters from a long edge, and TP runs the column's length past IN: 0.01 fF from TP to IN is 0.9% of the test charge
+     - medium
+     - none yet: fixed tracks for shared lines and a VSS-shielded track for each channel's own lines in the channel column
+     - not built; listed in signoff/pending (``channel_column``)
