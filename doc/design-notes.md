@@ -47,7 +47,9 @@ ss_hot. Its gain is 4 to 6% lower (datasheet, section 4.2), about what the 7.6 f
 extraction puts across Cf accounts for (5% of 150 fF). The limit is 600 e- at every corner. The levers left are a
 degenerated M4 (the largest device term) and a larger differentiator capacitor, which loads the
 charge amplifier. At zero leakage the total is 359 e- at tt and 401 e- at ss_hot with the
-extracted core, against the 350 e- stretch row.
+extracted core, against the 350 e- stretch row. At the die's peaking code (section 7) ss_hot runs
+at code 1, about 0.82 of the default time constants, and its ENC falls to 533 e- (395 e- at zero
+leakage); tt stays at code 6 with 498 e- (sign-off run, extracted core).
 
 ## 1. Core (charge amplifier and Krummenacher feedback)
 
