@@ -106,8 +106,8 @@ XRFF14  RFF13   RFF14   VSS  sky130_fd_pr__res_high_po w=0.35 l=175.5  m=1
 XRFF15  RFF14   SHFB    VSS  sky130_fd_pr__res_high_po w=0.35 l=175.5  m=1
 
 * R1 switches
-* The four in series stay under 0.2% of the string at ss_hot (270 ohm each
-* at 0.7 V, 158 ohm at tt). SUM sits near VREF, low enough for an NMOS.
+* The four in series stay under 0.2% of the string at ss_hot (268 ohm each
+* at 0.7 V, 157 ohm at tt). SUM sits near VREF, low enough for an NMOS.
 XS13    P3      PKB3    P2      VSS  sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 nrd=0.0276 nrs=0.0276 m=1
 XS12    P2      PKB2    P1      VSS  sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 nrd=0.0276 nrs=0.0276 m=1
 XS11    P1      PKB1    P0      VSS  sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 nrd=0.0276 nrs=0.0276 m=1
@@ -115,9 +115,9 @@ XS10    P0      PKB0    SUM     VSS  sky130_fd_pr__nfet_01v8_lvt w=10.5 l=0.15 a
 
 * Rf switches
 * Q0 to Q3 rise toward 1.05 V when the shaper saturates, where the NMOS
-* alone fades: transmission gates, 1.8 kohm each at 0.7 V and ss_hot, so the
-* four stay under 0.2% of Rf. The PMOS wells sit on the filtered level, so
-* VDD ripple does not reach Rf through their junctions.
+* alone fades: transmission gates, 1.6 kohm each at 0.7 V and 3.5 kohm at
+* 1.05 V (ss_hot), so the four stay under 0.2% of Rf. The PMOS wells sit on
+* the filtered level, so VDD ripple does not reach Rf through their junctions.
 XSN3    Q2      PKB3    Q3      VSS  sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08  ps=4.08  nrd=0.166  nrs=0.166  m=1
 XSP3    Q2      PKD3    Q3      VDDF sky130_fd_pr__pfet_01v8_lvt w=3.5  l=0.35 ad=1.015 as=1.015 pd=7.58  ps=7.58  nrd=0.0829 nrs=0.0829 m=1
 XSN2    Q1      PKB2    Q2      VSS  sky130_fd_pr__nfet_01v8_lvt w=1.75 l=0.15 ad=0.508 as=0.508 pd=4.08  ps=4.08  nrd=0.166  nrs=0.166  m=1

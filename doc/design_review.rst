@@ -154,7 +154,7 @@ recorded run that covers it. A finding whose cover is not built yet says so.
    * - P1
      - Peaking switches sized to 1% of each segment are about 10 um wide, and with gates tied to the supply they couple VDD ripple into SUM by Cg/Cf, about 30 to 60 e- per mV at ss_cold
      - medium
-     - switches sized against the whole string (R1: four NMOS of 10.5/0.15, 270 ohm each at ss_hot, under 0.2% of R1 together; Rf: transmission gates of 1.75 and 3.5 um, 1.8 kohm each); gates and the gates' PMOS wells on a level filtered from VDD by 1 Mohm and 6.8 pF
+     - switches sized against the whole string (R1: four NMOS of 10.5/0.15, 268 ohm each at ss_hot, under 0.2% of R1 together; Rf: transmission gates of 1.75 and 3.5 um, 1.6 kohm each at 0.7 V and ss_hot); gates and the gates' PMOS wells on a level filtered from VDD by 1 Mohm and 6.8 pF
      - project row ``supply_rejection`` at every corner at the die's code; recorded mode run ``make modes`` (``runs/modes.txt``): 61.3 to 68.4 e- per mV over all 16 codes at tt; design notes, section 7, item 3
    * - P2
      - A code chosen per corner at that corner's temperature hides the +-2.5% that res_high_po's temperature coefficient moves the peaking from 0 to 70 C

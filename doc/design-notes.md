@@ -277,37 +277,38 @@ at every code. These failures were met on the way.
 
 1. **Uneven steps from the shorted segments.** With both strings built of equal units in steps of
    1/24 and the segments ordered LSB first from SUM, the step from code 7 to 8 was 1.9% of the
-   default and the step from 2 to 3 was 4.8% (tt). Ordered MSB first, the step from 7 to 8 was 8%.
-   A shorted segment is bypassed but keeps its substrate capacitance (about 6.8 fF a 194 um
-   strip) on a node inside Rf, and a capacitor at a distance x along Rf shortens the feedback's
-   time constant by about C x(R - x)/R^2. The sum depends on which bits are shorted, not only on
-   the code. LSB first keeps the largest shorted segment nearest SUM for the high codes; Rf's
-   bit-3 strips were made 9% longer (192 um against 175.5 um) after sweeps of 175.5 to 198 um at
-   tt, ss_hot and ff_cold; and the nominal step went from 1/24 to 1/27 of the default, so that the
-   spread of the steps stays under 4.5%. The largest step is now 4.3% at tt and 4.45% at ss_cold (code 2 to 3) and the
-   codes run from 0.77 to 1.32 of the default at tt.
+   default and the step from 2 to 3 was 4.8% (tt). Ordered MSB first, the step from 7 to 8 was 8%. A
+   shorted segment is bypassed but keeps its substrate capacitance (about 6.8 fF a 194 um strip) on
+   a node inside Rf, and a capacitor at a distance x along Rf acts on the feedback's transfer in
+   proportion to C x(R - x)/R^2, so the effect depends on which bits are shorted, not only on the
+   code. LSB first keeps the largest shorted segment nearest SUM for the high codes; Rf's bit-3
+   strips were made 9% longer (192 um against 175.5 um) after sweeps of 175.5 to 198 um at tt,
+   ss_hot and ff_cold; and the nominal step went from 1/24 to 1/27 of the default, so that the
+   spread of the steps stays under 4.5%. The largest step is now 4.48% at tt (code 2 to 3, `make
+   modes`) and the codes run from 0.77 to 1.32 of the default.
 2. **Rf does not scale like R1.** Rf's own substrate capacitance, about 130 fF at the reset code,
-   takes about C_sub/6 off the integrator's 129 fF, and grows with Rf's length. Even with Rf's
-   unit at 1/19 of its reset value against R1's 1/24, the peaking at code 15 fell 3.4% short of
-   its share of the default (first sweep, tt). Rf's unit is now 1/21 of its reset value against
-   R1's 1/27, with the longer bit-3 strips of item 1.
-3. **Supply rejection up by 9 e- per mV** with the first filter of the switch gates (1 Mohm and
-   3.4 pF, corner near 47 kHz): 68.8, 76.2, 74.0 and 66.6 e- per mV at tt, ss_hot, ss_cold and
-   ff_cold against 59.8, 67.9, 69.0 and 56.5 before the setting (psrr bench, extracted core, at
-   codes 6, 0, 0 and 15, the die codes of the first table). Four times the resistance brought 61.3, 65.0 and 61.2 at tt, ss_cold and ff_cold. The
-   coupling is the closed switches' gate channels into SUM and, with every bit high at ff_cold,
-   the transmission gates' PMOS junctions to their well. The filter's capacitance was doubled to
-   6.8 pF of gate area: 63.9, 70.8, 69.3 and 61.3 e- per mV.
+   takes about C_sub/6 off the integrator's 129 fF, and grows with Rf's length. Even with Rf's unit
+   at 1/19 of its reset value against R1's 1/24, the peaking at code 15 fell 3.4% short of its share
+   of the default (first sweep, tt). Rf's unit is now 1/21 of its reset value against R1's 1/27,
+   with the longer bit-3 strips of item 1.
+3. **Supply rejection up by 9 e- per mV** with the first filter of the switch gates (1 Mohm and 3.4
+   pF, corner near 47 kHz): 68.8, 76.2, 74.0 and 66.6 e- per mV at tt, ss_hot, ss_cold and ff_cold
+   against 59.8, 67.9, 69.0 and 56.5 before the setting (psrr bench, extracted core, at codes 6, 0,
+   0 and 15, the die codes of the first table). Four times the resistance brought 61.3, 65.0 and
+   61.2 at tt, ss_cold and ff_cold. The coupling is the closed switches' gate channels into SUM and,
+   with every bit high at ff_cold, the transmission gates' PMOS junctions to their well. The
+   filter's capacitance was doubled to 6.8 pF of gate area: 63.9, 70.8, 69.3 and 61.3 e- per mV at
+   the same codes, and 63.9, 69.4, 68.3 and 62.4 e- per mV at the final table's codes (sign-off
+   run).
 4. **The table code was one step off at ss.** The first table used the step of the first sizing
-   (1/24) with strings built for 1/27, and gave ss_hot code 1 instead of 0 (scratch operating
-   point of the die code). The table's step now equals the strings'.
+   (1/24) with strings built for 1/27, and gave ss_hot code 1 instead of 0 (scratch operating point
+   of the die code). The table's step now equals the strings'.
 5. **The table over-corrected at both ends.** With the code chosen to cancel rc_die exactly, the
    search on the core and shaper at 27 C (peaking_code bench) found code 13 at ff_cold where the
    table gave 15 (500.6 against 529.7 ns), and code 1 at ss where the table gave 0. At code 8 the
    peaking time is 664.4 ns at ss, 542.6 ns at tt and 431.0 ns at ff, which is rc_die^0.79: the
-   charge amplifier's decay and Rf's substrate capacitance do not scale with the passives. The
-   table now cancels rc_die^0.79, and the two codes agree at every corner.
+   charge amplifier's decay and Rf's substrate capacitance do not scale with the passives. The table
+   now cancels rc_die^0.79, and the two codes agree at every corner.
 6. **The reset code peaks 16 ns later than before the setting** (507.6 against 491.7 ns at tt,
-   function bench, extracted core), with the same R1 and Rf. At code 6 bit 3 is shorted, and its
-   54 fF sits six units along Rf from SUM. The die's code at tt is still 6, the code nearest
-   500 ns.
+   function bench, extracted core), with the same R1 and Rf. At code 6 bit 3 is shorted, and its 54
+   fF sits six units along Rf from SUM. The die's code at tt is still 6, the code nearest 500 ns.
