@@ -13,10 +13,10 @@ from .spicedata import MeasurementError, command_line, log_values, run_ngspice
 from .trim_bench import ROOT, deck_text
 
 CHARGE = 1.602176634e-19
-ENC = 497.7                # noise bench, tt, 20 nA, extracted core, code 6 (electrons rms)
-PEAKING = 507.7e-9         # function bench, tt, extracted core, code 6
+ENC = 510.6                # noise bench, tt, 20 nA, extracted core (electrons rms)
+PEAKING = 491.7e-9         # function bench, tt, extracted core
 STEP = 10e-9               # noise sample interval
-LSB = 438.3                # trim step at tt: 1.396 mV at THR over 19.89 mV/fC, electrons
+LSB = 473.0                # trim step at tt: 1.397 mV at THR over 18.43 mV/fC, electrons
 TRIALS = 8
 SEARCH = {1: 126e-6, 7: 795e-6}
 
