@@ -124,8 +124,9 @@ line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 failed is on the pending list.
 
 The last whole CI run, in a fresh clone with an empty HOME and a read-only copy of the shared
-documents beside it, took 17 min 43 s on 8 cores, of which signoff reports 709 s for the channel's
-rows, 303 s for its planted faults and 47 s for the core's checks. It ended in SIGNOFF PASS for the
+documents beside it, took 20 min 0 s on 8 cores, of which signoff reports 774 s for the channel's
+rows, 366 s for its planted faults and 47 s for the core's checks (an earlier run of the same
+design took 17 min 43 s, with the same figures). It ended in SIGNOFF PASS for the
 channel and for the core, with every row met and the open items of `signoff/pending` outside the
 locked rows.
 
