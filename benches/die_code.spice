@@ -4,11 +4,11 @@
 * The datasheet's code table as an expression of the kit's corner values for
 * res_high_po's sheet resistance and the MIM's capacitance per area and edge
 * bias, the quantities a wafer's process-control structures measure. The
-* shaper's time constants scale with rc_die; the code that brings them back
-* to the default is the reset code plus (rc_die^-pk_slope - 1) in steps of
-* pk_step. The MIM factor is the geometric mean over C1 (22.2 um) and Cf
-* (7.89 um), because the edge bias moves the small plate more. Chosen for
-* 27 C.
+* shaper's time constants scale with rc_die; the code that brings the
+* peaking time back to the reset code's is the reset code plus
+* (rc_die^-pk_slope - 1) in steps of pk_step, rounded. The MIM factor is the
+* geometric mean over C1 (22.2 um) and Cf (7.89 um), because the edge bias
+* moves the small plate more. Chosen for 27 C.
 * The peaking time moves only as rc_die^0.79, because the charge amplifier's
 * decay and Rf's substrate capacitance do not scale with the shaper's time
 * constants; with the slope at 1 the table gave ff_cold code 15 where the
