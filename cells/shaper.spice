@@ -10,10 +10,10 @@
 * PK[3:0] scales R1 and Rf together. Each string is a fixed part and binary
 * segments of unit strips at its SUM end, a segment shorted while its bit is
 * low; one R1 unit is 1/27 of the reset value, so the codes run from 0.77 to
-* 1.32 of it. A shorted Rf segment leaves its substrate capacitance on a node
-* inside the string, and the longer Rf grows the more of its own capacitance
-* it cancels: Rf's unit is 1/21 of its reset value and its bit-3 strips are
-* 9% longer, sized from peaking sweeps at tt, ss_hot and ff_cold.
+* 1.32 of it. Rf's substrate capacitance takes more off Cf the longer Rf is,
+* and a shorted Rf segment leaves its own on a node inside the string, so
+* Rf's unit is 1/21 of its reset value and its bit-3 strips are 9% longer,
+* sized from peaking sweeps at tt, ss_hot and ff_cold.
 .subckt shaper CSAOUT SHOUT SHFB VREF IBSH PK3 PK2 PK1 PK0 VDD VSS
 
 * differentiator
