@@ -70,8 +70,8 @@ approximation from the MSB. For each bit it sets the trial code, waits 2 us for 
 then pulses TP n_inj times. Each pulse injects the test charge Cinj x VTP, which follows the MIM
 corner from 1.64 fC (cap low) to 2.43 fC (cap high), a 2 us window watches for the comparator, and
 20 us let the channel settle after the negative step, so every decision sees the baseline of the
-first within 0.1 LSB. The bit is kept when more than half of the
-injections fired. The result is the highest code whose threshold lies below the test charge.
+first within 0.1 LSB. The bit is kept when more than half of the injections fired. The result is the
+highest code whose threshold lies below the test charge.
 
 | port | direction | function |
 |---|---|---|
