@@ -193,27 +193,35 @@ $(MODEL_OSDI): model/channel.va
 	mkdir -p $(MODEL_DIR)
 	$(OPENVAF) model/channel.va -o $@
 
-# Drawn core: Magic with the kit's device generators writes build/layout/*.mag.
-# Magic exits 0 after a script error, so the saved core.mag is the test.
-MAGIC       ?= magic
-PDK_ROOT    ?= /opt/pdk
-MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_DIR  := $(BUILD)/layout
+# Drawn blocks: Magic with the kit's device generators writes build/layout/*.mag,
+# one script a block (layout/CELL.tcl), the column last, since it places the
+# others. Magic exits 0 after a script error, so each saved CELL.mag is the test.
+MAGIC        ?= magic
+PDK_ROOT     ?= /opt/pdk
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR   := $(BUILD)/layout
+LAYOUT_CELLS ?= core shaper column
 
 layout:
 	rm -rf $(LAYOUT_DIR)
 	mkdir -p $(LAYOUT_DIR)
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT_DIR)/magic.log 2>&1 \
-	    || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
-	test -f $(LAYOUT_DIR)/core.mag || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	set -e; for cell in $(LAYOUT_CELLS); do \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > $(LAYOUT_DIR)/$$cell.log 2>&1 \
+	        || { tail -20 $(LAYOUT_DIR)/$$cell.log; exit 1; }; \
+	    test -f $(LAYOUT_DIR)/$$cell.mag || { tail -20 $(LAYOUT_DIR)/$$cell.log; exit 1; }; \
+	done
 
-# The channel simulates the core from its extraction, with the fingers that
-# Magic gives one instance each merged back (brisk.merge_parallel says why)
-EXTRACTED   := $(BUILD)/extracted
+# The channel simulates the core and the shaper from their extractions, with
+# the fingers that Magic gives one instance each merged back
+# (brisk.merge_parallel says why)
+EXTRACTED     := $(BUILD)/extracted
+EXTRACT_CELLS ?= core shaper
 
 extract: layout
-	$(SIGNOFF) extract signoff/core.toml core
-	$(PYTHON) -m brisk.merge_parallel $(EXTRACTED)/core.spice $(EXTRACTED)/core_merged.spice
+	set -e; for cell in $(EXTRACT_CELLS); do \
+	    $(SIGNOFF) extract signoff/$$cell.toml $$cell; \
+	    $(PYTHON) -m brisk.merge_parallel $(EXTRACTED)/$$cell.spice $(EXTRACTED)/$${cell}_merged.spice; \
+	done
 
 # Picture of the drawn core, committed as doc/core_layout.png (KLayout's Python module)
 PYTHON_EXE  ?= python3
