@@ -223,10 +223,11 @@ extract: layout
 	    $(PYTHON) -m brisk.merge_parallel $(EXTRACTED)/$$cell.spice $(EXTRACTED)/$${cell}_merged.spice; \
 	done
 
-# Picture of the drawn core, committed as doc/core_layout.png (KLayout's Python module)
+# Picture of the drawn column, committed as doc/column_layout.png (KLayout's Python module)
 PYTHON_EXE  ?= python3
 
 layout-png: layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/gds.tcl < /dev/null > $(LAYOUT_DIR)/gds.log 2>&1
-	test -f $(LAYOUT_DIR)/core.gds
-	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/core.gds doc/core_layout.png --cell core
+	test -f $(LAYOUT_DIR)/column.gds
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/column.gds doc/column_layout.png --cell column --turn --width 1600
+

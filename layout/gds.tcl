@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
-# gds.tcl  Writes build/layout/core.gds from the saved core
+# gds.tcl  Writes build/layout/column.gds from the saved column
 # ------------------------------------------------------------------------------
 cd [file normalize [file join [file dirname [file normalize [info script]]] .. build layout]]
-load core
-gds write core.gds
+load column
+gds write column.gds
 quit -noprompt

@@ -20,6 +20,7 @@ SHOWN = {
     (69, 20): "metal2",
     (70, 20): "metal3",
     (71, 20): "metal4",
+    (72, 20): "metal5",
     (89, 44): "mim",
 }
 
@@ -30,6 +31,7 @@ def main():
     parser.add_argument("png")
     parser.add_argument("--cell", default=None)
     parser.add_argument("--width", type=int, default=1000)
+    parser.add_argument("--turn", action="store_true", help="turn a tall cell by 90 degrees to lie along the picture")
     parser.add_argument("--layers", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                                          "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     args = parser.parse_args()
@@ -39,12 +41,20 @@ def main():
     cell = layout.cell(args.cell) if args.cell else layout.top_cell()
     if cell is None:
         sys.exit(f"picture: no cell {args.cell!r} in {args.gds}")
+    shown = args.gds
+    if args.turn:
+        # a column is long and narrow: show it turned, sensor end on the left
+        turned = layout.create_cell(cell.name + "_turned")
+        turned.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R270)))
+        shown = os.path.splitext(args.gds)[0] + "_turned.gds"
+        layout.write(shown)
+        cell = turned
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    index = view.load_layout(args.gds, True)
+    index = view.load_layout(shown, True)
     view.active_cellview().cell = view.cellview(index).layout().cell(cell.name)
     view.load_layer_props(args.layers)
     for node in view.each_layer():
