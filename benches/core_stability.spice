@@ -39,7 +39,8 @@ Xbias       IBIAS  VREFK  IBCSA  IBSH   IBCMP  IBDAC  VDD    0      bias
 Xcore       IN     CSAO   CSAX   VREFK  IKRUM  IBCSA  VDD    0      core
 Xshaper     CSAX   SHOUT  SHOUT  VREF   IBSH   PK3    PK2    PK1    PK0    VDD    0      shaper
 
-* wire estimates between blocks, as in the channel
+* wire estimates: IN and VREFK as in the channel; CSAOUT's as well, because
+* the shaper here is its schematic, which holds none of its input wire
 Cwin        IN     0      60f
 Cwcsa       CSAX   0      20f
 Cwvrefk     VREFK  0      10f

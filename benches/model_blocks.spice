@@ -20,7 +20,6 @@ Xshaper  CSAOUT SHOUT  SHOUT  VREF   IBSH   PK3    PK2    PK1    PK0    VDD    0
 Xcmpload SHOUT  VTH    OUT    IBCMP  VDD    0      comparator
 Rdac     IBDAC  0      500k
 Cwin     IN     0      60f
-Cwcsa    CSAOUT 0      20f
 Cwsh     SHOUT  0      20f
 Cwvrefk  VREFK  0      10f
 Xsensor  IN     0      sensor il=20n

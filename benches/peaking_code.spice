@@ -35,7 +35,6 @@ Xcomparator SHOUT  VTH    OUT    IBCMP  VDD    0      comparator
 
 * wire estimates, as in the channel
 Cwin        IN     0      60f
-Cwcsa       CSAOUT 0      20f
 Cwsh        SHOUT  0      20f
 Cwout       OUT    0      10f
 Cwvrefk     VREFK  0      10f

@@ -29,7 +29,6 @@ Xsensor     IN     0      sensor il=20n cdet={cdet}
 
 * wire estimates, as in the channel
 Cwin        IN     0      60f
-Cwcsa       CSAX   0      20f
 Cwsh        SHX    0      20f
 Cwthr       THR    0      10f
 Cwvrefk     VREFK  0      10f

@@ -14,9 +14,11 @@ Xcomparator SHOUT  THR    OUT    IBCMP  VDD    VSS    comparator
 Xtrim_dac   VTH    THR    TRIM4  TRIM3  TRIM2  TRIM1  TRIM0  IBDAC  VDD    VSS    trim_dac
 Xinjector   TP     VTP    IN     VDD    VSS    injector
 
-* wire estimates between blocks
+* wire estimates of the blocks not drawn yet
+* IN: the bond pad and the injector's wire at the sensor end
+* SHOUT, THR, OUT: the comparator and its trim DAC
+* VREFK: the bias block beside the core
 Cwin        IN     VSS    60f
-Cwcsa       CSAOUT VSS    20f
 Cwsh        SHOUT  VSS    20f
 Cwthr       THR    VSS    10f
 Cwout       OUT    VSS    10f
