@@ -131,9 +131,9 @@ namespace eval column {
     # VSS shields beside every line of the group, at 0.8 um pitch
     variable shields   {93.4 91.8 90.2 88.6 87.0 85.4 83.8 82.2 80.6}
     # ports shared between abutting blocks (metal2, 0.6 um wide stubs that
-    # reach the block's end): the core's top end and the shaper's lower end
+    # reach the block's end): the core's two ends and the shaper's lower end
     variable port_w    0.6
-    variable ports     {FB 26.0 CSAOUT 29.0 SHFB 26.0 SHOUT 29.0 IBSH 60.0}
+    variable ports     {FB 26.0 CSAOUT 29.0 SHFB 26.0 SHOUT 29.0 IBSH 60.0 IN 13.0}
     # bias block's place beside the core, at the core's top end, next to the
     # corridor: {x1 x2} and its length; the core keeps it empty
     variable bias_slot {48.0 73.0}
