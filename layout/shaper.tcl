@@ -288,7 +288,6 @@ proc draw_shaper {} {
     set rf [dict create xs {} w 0.35 y2 $ytop]
     for {set k 0} {$k < 32} {incr k} {
         dict lappend rf xs [expr {$x0 + $k * $rp}]
-        if {$k >= 8 && $k < 16} { lappend rfy1 [dict get $RB y1] } else { lappend rfy1 [dict get $RA y1] }
     }
     dict set rf y1 [dict get $RA y1]
     set ysh [dict get $RA y1]
@@ -777,6 +776,11 @@ proc draw_shaper {} {
         lay_v1 $x $y
         lay_rect metal2 11.45 [expr {$y - 0.15}] $x [expr {$y + 0.15}]
     }
+
+    # ---- Fill kept off the matched groups: the pair and mirror, R1, Rf
+    lay_rect fillblock 29.5 $yN 55.6 [dict get $M(XM1b) by2]
+    lay_rect fillblock 12.5 [dict get $R1 y1] 43.8 [dict get $R1 y2]
+    lay_rect fillblock [expr {[shp_rx $rf 0] - 0.3}] $ylo [expr {[shp_rx $rf 31] + 0.3}] $ytop
 
     # ---- Ports on the rails
     lay_label VDD metal2 0.0 [expr {$H / 2.0 - 1.0}] 2.0 [expr {$H / 2.0 + 1.0}] 10
