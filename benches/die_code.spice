@@ -13,14 +13,19 @@
 * decay and Rf's substrate capacitance do not scale with the shaper's time
 * constants; with the slope at 1 the table gave ff_cold code 15 where the
 * code nearest 500 ns is 13 (peaking_code bench).
+* rc_drawn is the drawn shaper's own lengthening of its time constants,
+* fitted on the extracted core and shaper (code 6 peaks at 542 ns at tt,
+* 508 ns with the shaper's schematic). About half of it is the extraction's
+* MIM over-count across C1 and Cf; the rest is the strings' wiring.
 
 .param pk_reset = 6
 .param pk_step  = {1/27}
 .param pk_slope = 0.79
+.param rc_drawn = 1.09
 .param rc_res   = {sw_sky130_fd_pr__res_high_po_rs / 325}
 .param rc_cap   = {sw_cap_mim_ca / 2e-15 * (22.2 + sw_cap_mim_dw*1e6) * (7.89 + sw_cap_mim_dw*1e6) / (22.35 * 8.04)}
 .param rc_die   = {rc_res * rc_cap}
-.param pk_die   = {max(0, min(15, floor(pk_reset + (pow(rc_die, -pk_slope) - 1)/pk_step + 0.5)))}
+.param pk_die   = {max(0, min(15, floor(pk_reset + (pow(rc_die * rc_drawn, -pk_slope) - 1)/pk_step + 0.5)))}
 
 * code on the pins: the die's unless a bench sets pk
 .param pk  = {pk_die}

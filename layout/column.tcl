@@ -36,9 +36,15 @@ cellname create column
 load column
 set hcore [expr {$ky2 - $ky1}]
 set hshaper [expr {$sy2 - $sy1}]
-set top [expr {$hcore + $hshaper}]
+set yend [expr {$hcore + $hshaper}]
+set top [expr {$yend + $column::cap_len}]
 lay_place core Xcore 0 0
 lay_place shaper Xshaper 0 $hcore
+
+# ---- Supplies --------------------------------------------------------------------
+
+col_end_cap $yend
+col_edge_vss 0 $top
 
 # ---- Tracks ----------------------------------------------------------------------
 
@@ -62,8 +68,13 @@ set dshaper [expr {$hcore - $sy1}]
 column_port $core_pins IN $dcore 1
 column_port $core_pins FB $dcore 2
 column_port $core_pins CSAOUT $dcore 3
-column_port $shaper_pins SHOUT $dshaper 4
-column_port $shaper_pins SHFB $dshaper 5
+# the shaper's outputs carried through the end cap
+set w [expr {$column::port_w / 2.0}]
+foreach {name index} {SHOUT 4 SHFB 5} {
+    set x [col_x $name]
+    lay_rect metal2 [expr {$x - $w}] [expr {$yend - 0.5}] [expr {$x + $w}] $top
+    lay_label $name metal2 [expr {$x - $w}] [expr {$top - 1.0}] [expr {$x + $w}] $top $index
+}
 column_port $core_pins VREFK $dcore 6
 column_port $core_pins IBCSA $dcore 7
 column_port $shaper_pins IBSH $dshaper 8
@@ -85,6 +96,6 @@ lay_label VSS metal2 $x1 [expr {$top - 3.0}] $x2 [expr {$top - 0.5}] $index
 # ---- Save ------------------------------------------------------------------------
 
 select top cell
-puts "column: core $hcore um, shaper $hshaper um, column $column::pitch x $top um"
+puts "column: core $hcore um, shaper $hshaper um, end cap $column::cap_len um, column $column::pitch x $top um"
 save column
 quit -noprompt

@@ -191,3 +191,32 @@ proc col_tap {name y} {
     lay_rect metal2 [expr {$x0 - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
     lay_v2 $x $y
 }
+
+# VSS on metal5 along both long edges, over the VDD half rail and the VSS
+# rail, so that abutted columns share VSS as they share VDD
+proc col_edge_vss {y1 y2} {
+    lay_rect metal5 0.0 $y1 [lindex $::column::vss_left 1] $y2
+    lay_rect metal5 [lindex $::column::vss_right 0] $y1 $::column::pitch $y2
+}
+
+# end cap of the column, from y over cap_len: rails and tracks carried on,
+# the two VDD rails joined by a metal4 strap and the two VSS rails (with the
+# metal5 edges) by a metal5 strap
+namespace eval column { variable cap_len 6.0 }
+proc col_end_cap {y} {
+    set y2 [expr {$y + $::column::cap_len}]
+    col_rails $y $y2
+    set yd [expr {$y + 1.1}]
+    lay_rect metal4 0.0 [expr {$yd - 0.5}] $::column::pitch [expr {$yd + 0.5}]
+    foreach rail [list $::column::vdd_left $::column::vdd_right] {
+        set x [expr {([lindex $rail 0] + [lindex $rail 1]) / 2.0}]
+        lay_v23 $x $yd
+    }
+    set ys [expr {$y + 3.5}]
+    lay_rect metal5 0.0 [expr {$ys - 0.9}] $::column::pitch [expr {$ys + 0.9}]
+    foreach rail [list $::column::vss_left $::column::vss_right] {
+        set x [expr {([lindex $rail 0] + [lindex $rail 1]) / 2.0}]
+        lay_v23 $x $ys
+        lay_v4 $x $ys
+    }
+}
