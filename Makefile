@@ -57,7 +57,7 @@ signoff: build
 results:
 	$(PYTHON) -m brisk.results_table README.md doc/datasheet.md
 
-# Main rows on the schematic and with the extracted core, from one commit, for
+# Main rows on the schematic and with the extracted core and shaper, from one commit, for
 # the datasheet. signoff sim exits 1 where a row is missed, which the table
 # shows; any other failure stops the target.
 COMPARE_BENCHES := noise function pileup power stability

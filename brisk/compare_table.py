@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# compare_table.py  Datasheet table: schematic against extracted core
+# compare_table.py  Datasheet table: schematic against extracted blocks
 # ------------------------------------------------------------------------------
 import re
 import sys
@@ -34,7 +34,7 @@ def figure(run, bench, corner, name):
 
 
 def table(schematic, extracted):
-    lines = ["| figure | unit | corner | schematic | extracted core | difference |", "|---|---|---|---|---|---|"]
+    lines = ["| figure | unit | corner | schematic | extracted core and shaper | difference |", "|---|---|---|---|---|---|"]
     for label, bench, name, unit in FIGURES:
         for corner in CORNERS:
             before = figure(schematic, bench, corner, name)

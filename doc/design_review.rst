@@ -7,8 +7,9 @@ Brisk-Strip design review record
 The plan was reviewed before any circuit existed, a second set of cases was read against it later,
 and a review of the first landing (the whole channel on the schematic) added the cases L1 to L8.
 A review of the drawn core added D1 to D9, and a review of the plan for the peaking setting and
-the channel column P1 to P5. Figures are from the sign-off run on the extracted core with the
-other blocks from their schematics, at the die's peaking code, unless another run is named.
+the channel column P1 to P5. Figures are from the sign-off run on the extracted core and shaper
+with the other blocks from their schematics, at the die's peaking code, unless another run is
+named.
 The table below gives each failing case, its severity, the change made, and the test, row or
 recorded run that covers it. A finding whose cover is not built yet says so.
 
@@ -109,23 +110,23 @@ recorded run that covers it. A finding whose cover is not built yet says so.
    * - D1
      - The pair's pieces XM2a XM2b XM1b XM1a over XM1d XM1c XM2c XM2d put the two drain pieces 63 um apart, so the centres of M1 and M2 weighted by stack position are about 24 um apart; no dummies end the pair, follower or S1/S2 rows, and the well enclosure differs (0.6 against 1.6 um)
      - medium
-     - none yet: the core is redrawn in the channel column
-     - not built; listed in signoff/pending (``channel_column``)
+     - the pieces ordered by stack position in both rows (M1a M2a M2b M1b over M2c M1c M1d M2d), one TAIL well with equal enclosure of every piece, dummies at the ends of the pair, follower, S1/S2 and mirror rows; weighted by each piece's share of the channel voltage at tt, the centres of M1 and M2 lie 1.7 um apart (43.9 um in the first drawing with the same weights) and the drain pieces 2.0 um apart
+     - the redrawn core (``layout/krummenacher.tcl``, datasheet section 5.2); ``signoff run signoff/core.toml`` (DRC, LVS with the dummies dropped, extraction); every channel row on the extracted core and shaper
    * - D2
      - The res_high_po array has no end dummies, and the strips setting the fold mirror (XRPD) and NCASC (XRNC) stand alone
      - low
-     - none yet: the core is redrawn in the channel column
-     - not built; listed in signoff/pending (``channel_column``)
+     - one array on a 1.17 um pitch: dummy, 16 XRPF strips, XRPD, 17 XRPF strips, XRNC, dummy; the shaper's R1, Rf and filter arrays also end in dummy strips
+     - the redrawn core (``layout/csa.tcl``, datasheet section 5.2); LVS of ``signoff/core.toml`` and ``signoff/shaper.toml`` with the shorted dummies dropped
    * - D3
      - Metal4 density 1.3% and metal5 empty over Cf and IN, with no fill block: chip fill or a metal5 bus would couple into IN
      - medium
-     - none yet: a metal5 VSS shield in the redrawn core
-     - not built; listed in signoff/pending (``channel_column``)
+     - a metal5 VSS shield of 1,762 um2 over Cf, the input device and IN's wiring, and fill blocks over the matched groups of the core and the shaper; metal5 density 3.5%, metal4 1.2%
+     - the redrawn core (``layout/core.tcl``, datasheet section 5.2); the shield is in the extraction that every channel row simulates (IN to VSS 51.6 fF)
    * - D4
      - All eight ports sit inside the core, so it cannot be placed in a channel column, and the FB to CSAOUT tie must cross IN
      - medium
-     - none yet: the channel column
-     - not built; listed in signoff/pending (``channel_column``)
+     - the core and the shaper drawn for a 100 um column with their signal ports on their ends: IN at the sensor end, FB and CSAOUT side by side at the shaper end (x 26 and 29 um), where the shaper's CSAOUT enters; the bias block's slot kept beside the core
+     - ``signoff run signoff/column.toml``: DRC and LVS of the core and shaper abutted, and the row ``column_phase_margin`` (74.8 to 75.7 degrees unbonded, the drawn shaper as the load); the blocks not drawn yet are listed in signoff/pending (``column_blocks``)
    * - D5
      - With the logic's comparator input tied low the search walks to code 0 and the function row still read 0 wrong outcomes: the nearest hits (0.8 and 3 fC) accept codes from about 0 to 27
      - high
@@ -174,5 +175,5 @@ recorded run that covers it. A finding whose cover is not built yet says so.
    * - P5
      - Abutted columns share their rails, so nothing enters from a long edge, and TP runs the column's length past IN: 0.01 fF from TP to IN is 0.9% of the test charge
      - medium
-     - none yet: fixed tracks for shared lines and a VSS-shielded track for each channel's own lines in the channel column
-     - not built; listed in signoff/pending (``channel_column``)
+     - rails on both long edges shared with the neighbours (VDD on metal1 and metal2, VSS on metal5 over it); metal3 tracks in a corridor that every block keeps free, the common lines on fixed tracks and each channel's own lines between VSS shields, TP the farthest from the interior
+     - the extracted column (``signoff run signoff/column.toml``): no capacitance found from TP to IN, FB, INTEG or SUM; IKRUM, the only own line near them, is the Krummenacher mirror's decoupled gate line inside the core (6 aF to IN); datasheet section 5.1

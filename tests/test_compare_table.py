@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_compare_table.py  Schematic against extracted core table
+# test_compare_table.py  Schematic against extracted blocks table
 # ------------------------------------------------------------------------------
 
 import pytest

@@ -14,11 +14,13 @@ hysteresis fires while SHOUT is above a threshold that a 5-bit current DAC trims
 10 fF injector puts its test charge (2 fC at typical) into the input on each rising edge of TP, and
 a small state machine uses it to trim every channel's threshold at that charge.
 
-The core (charge amplifier, Krummenacher network and Cf) is drawn in Magic and signed off on its
-own (DRC in both decks, LVS and extraction, `signoff run signoff/core.toml`). Every transistor
-figure in this datasheet comes from the channel with the extracted core and the other blocks from
-their schematics, in `signoff run signoff/channel.toml`, at the die's peaking code, unless another
-run is named. Noise figures are estimates from `.noise`.
+The core (charge amplifier, Krummenacher network and Cf) and the shaper are drawn in Magic for
+one channel column 100 um wide, and each is signed off on its own (DRC in both decks, LVS and
+extraction, `signoff run signoff/core.toml` and `signoff/shaper.toml`) and both together in the
+column (`signoff/column.toml`, section 5). Every transistor figure in this datasheet comes from the
+channel with the extracted core and shaper and the other blocks from their schematics, in
+`signoff run signoff/channel.toml`, at the die's peaking code, unless another run is named. Noise
+figures are estimates from `.noise`.
 
 ## 2. Pins
 
@@ -109,31 +111,39 @@ process-control measurements, chosen for 27 C. The product
 rc = (Rs / 325 ohm/sq) x (Ca / 2.0 fF/um2) x (22.2 + dw)(7.89 + dw) / (22.35 x 8.04)
 
 is formed from the res_high_po sheet resistance Rs, the MIM capacitance per area Ca and the MIM
-edge bias dw (in um, 0.15 um nominal), and the table below gives the code, 6 + (rc^-0.79 - 1) x 27
-rounded to the nearest whole code. The peaking time follows only rc^0.79, because the charge
-amplifier's decay and Rf's substrate capacitance do not scale with the shaper's time constants.
+edge bias dw (in um, 0.15 um nominal), and the table below gives the code,
+6 + ((1.09 rc)^-0.79 - 1) x 27 rounded to the nearest whole code. The peaking time follows only
+rc^0.79, because the charge amplifier's decay and Rf's substrate capacitance do not scale with the
+shaper's time constants. The factor 1.09 is the drawn shaper's own lengthening of its time
+constants, fitted on the codes that a search nearest 500 ns finds on the extracted core and shaper
+(4, 0 and 11 at tt, ss and ff). About half of it is the extraction's MIM over-count (section 5.3),
+so a die would peak about 3.6% before 500 ns at its code.
 In simulation the same table is `benches/die_code.spice`, an expression of the kit's corner values
 of these quantities, which every bench includes. The scale is the nominal time constant of the
 code relative to the reset code.
 
 | rc | code | scale |
 |---|---|---|
-| 1.334 and above | 0 | 0.778 |
-| 1.260 to 1.334 | 1 | 0.815 |
-| 1.192 to 1.260 | 2 | 0.852 |
-| 1.131 to 1.192 | 3 | 0.889 |
-| 1.075 to 1.131 | 4 | 0.926 |
-| 1.024 to 1.075 | 5 | 0.963 |
-| 0.977 to 1.024 | 6 | 1.000 |
-| 0.934 to 0.977 | 7 | 1.037 |
-| 0.894 to 0.934 | 8 | 1.074 |
-| 0.857 to 0.894 | 9 | 1.111 |
-| 0.823 to 0.857 | 10 | 1.148 |
-| 0.791 to 0.823 | 11 | 1.185 |
-| 0.761 to 0.791 | 12 | 1.222 |
-| 0.733 to 0.761 | 13 | 1.259 |
-| 0.707 to 0.733 | 14 | 1.296 |
-| below 0.707 | 15 | 1.333 |
+| 1.224 and above | 0 | 0.778 |
+| 1.156 to 1.224 | 1 | 0.815 |
+| 1.094 to 1.156 | 2 | 0.852 |
+| 1.038 to 1.094 | 3 | 0.889 |
+| 0.986 to 1.038 | 4 | 0.926 |
+| 0.939 to 0.986 | 5 | 0.963 |
+| 0.896 to 0.939 | 6 | 1.000 |
+| 0.857 to 0.896 | 7 | 1.037 |
+| 0.820 to 0.857 | 8 | 1.074 |
+| 0.786 to 0.820 | 9 | 1.111 |
+| 0.755 to 0.786 | 10 | 1.148 |
+| 0.726 to 0.755 | 11 | 1.185 |
+| 0.698 to 0.726 | 12 | 1.222 |
+| 0.673 to 0.698 | 13 | 1.259 |
+| 0.649 to 0.673 | 14 | 1.296 |
+| below 0.649 | 15 | 1.333 |
+
+The kit's slowest passives (rc = 1.29) take code 0, the end of the range, so the setting has no
+code to spare for a die slower than the kit's corner. The reset code, 6, peaks at 542 ns at
+typical with the drawn shaper.
 
 The code holds from 0 to 70 C. res_high_po's temperature coefficient moves the peaking time by
 about +-2.5% over that range, and a replica RC counted by the trim logic, which would follow the
@@ -185,40 +195,40 @@ setting, at the reset code's time constants.
 | slack_hold_fast | >= 0 | ns | 0.156 | - | - | - | flow on sky130_fd_sc_hd | flow bench, sign-off run |
 <!-- end of results -->
 
-### 4.2 Schematic and extracted core
+### 4.2 Schematic and extracted blocks
 
-The main figures are compared below on the schematic and with the extracted core, at every
+The main figures are compared below on the schematic and with the extracted core and shaper, at every
 corner, from one commit (`make compare`: `signoff sim` of the noise, function, pile-up, power and
 stability benches without mismatch, once with `--schematic`). The gain is the shaped peak of a
 1 fC hit at SHOUT, and the phase margin the least of the channel's loops.
 
 <!-- comparison: generated by `make compare` (brisk.compare_table); do not edit -->
-| figure | unit | corner | schematic | extracted core | difference |
+| figure | unit | corner | schematic | extracted core and shaper | difference |
 |---|---|---|---|---|---|
-| ENC at 20 nA | e- rms | tt | 490.9 | 497.7 | +6.72 |
-| ENC at 20 nA | e- rms | ss_hot | 525.9 | 533.3 | +7.45 |
-| ENC at 20 nA | e- rms | ss_cold | 489.8 | 497.6 | +7.81 |
-| ENC at 20 nA | e- rms | ff_cold | 481.8 | 489.5 | +7.73 |
-| gain at SHOUT | mV/fC | tt | 20.93 | 19.89 | -1.04 |
-| gain at SHOUT | mV/fC | ss_hot | 16.68 | 15.94 | -0.738 |
-| gain at SHOUT | mV/fC | ss_cold | 16.57 | 15.84 | -0.732 |
-| gain at SHOUT | mV/fC | ff_cold | 24.48 | 23.09 | -1.38 |
-| peaking time, 4 fC | ns | tt | 504.8 | 507.7 | +2.88 |
-| peaking time, 4 fC | ns | ss_hot | 510.3 | 512.6 | +2.28 |
-| peaking time, 4 fC | ns | ss_cold | 485 | 487.8 | +2.83 |
-| peaking time, 4 fC | ns | ff_cold | 487.7 | 491.5 | +3.84 |
-| pile-up deviation | % | tt | 0.5054 | 1.011 | +0.506 |
-| pile-up deviation | % | ss_hot | 0.7319 | 0.2121 | -0.52 |
-| pile-up deviation | % | ss_cold | 0.02975 | 0.5933 | +0.564 |
-| pile-up deviation | % | ff_cold | 0.7963 | 1.019 | +0.223 |
-| supply power | mW | tt | 1.138 | 1.138 | -0.000144 |
-| supply power | mW | ss_hot | 1.056 | 1.056 | -0.000129 |
-| supply power | mW | ss_cold | 1.025 | 1.024 | -0.000177 |
-| supply power | mW | ff_cold | 1.23 | 1.229 | -0.000146 |
-| least phase margin | degrees | tt | 85.86 | 86.41 | +0.555 |
-| least phase margin | degrees | ss_hot | 86.24 | 86.89 | +0.651 |
-| least phase margin | degrees | ss_cold | 86.6 | 87.21 | +0.605 |
-| least phase margin | degrees | ff_cold | 85.94 | 86.35 | +0.41 |
+| ENC at 20 nA | e- rms | tt | 482.9 | 497.4 | +14.5 |
+| ENC at 20 nA | e- rms | ss_hot | 526.4 | 542.5 | +16.1 |
+| ENC at 20 nA | e- rms | ss_cold | 489.4 | 505.9 | +16.4 |
+| ENC at 20 nA | e- rms | ff_cold | 471.7 | 487.1 | +15.3 |
+| gain at SHOUT | mV/fC | tt | 20.23 | 18.72 | -1.51 |
+| gain at SHOUT | mV/fC | ss_hot | 15.86 | 14.71 | -1.15 |
+| gain at SHOUT | mV/fC | ss_cold | 15.8 | 14.65 | -1.14 |
+| gain at SHOUT | mV/fC | ff_cold | 24.45 | 22.5 | -1.95 |
+| peaking time, 4 fC | ns | tt | 463.5 | 495.7 | +32.2 |
+| peaking time, 4 fC | ns | ss_hot | 489.6 | 518.1 | +28.5 |
+| peaking time, 4 fC | ns | ss_cold | 465.6 | 492.6 | +27.1 |
+| peaking time, 4 fC | ns | ff_cold | 461.5 | 498.1 | +36.6 |
+| pile-up deviation | % | tt | 0.4761 | 1.096 | +0.62 |
+| pile-up deviation | % | ss_hot | 0.7258 | 0.2752 | -0.451 |
+| pile-up deviation | % | ss_cold | 0.03436 | 0.7006 | +0.666 |
+| pile-up deviation | % | ff_cold | 0.7452 | 1.096 | +0.351 |
+| supply power | mW | tt | 1.138 | 1.138 | +1.24e-05 |
+| supply power | mW | ss_hot | 1.056 | 1.056 | +3.96e-05 |
+| supply power | mW | ss_cold | 1.025 | 1.025 | -2.99e-05 |
+| supply power | mW | ff_cold | 1.23 | 1.23 | +1.94e-05 |
+| least phase margin | degrees | tt | 85.79 | 87.35 | +1.55 |
+| least phase margin | degrees | ss_hot | 86.19 | 87.68 | +1.5 |
+| least phase margin | degrees | ss_cold | 86.55 | 88 | +1.45 |
+| least phase margin | degrees | ff_cold | 85.88 | 87.48 | +1.6 |
 <!-- end of comparison -->
 
 ### 4.3 Waveforms and recorded runs
@@ -296,18 +306,89 @@ mismatch samples at each corner (sign-off run) and without mismatch at the cross
 
 ## 5. Area and layout
 
-The drawn core measures 416 x 110 um, 45,572 um2 (the figure `core.area_um2` of
-`signoff run signoff/core.toml`, taken over the bounding box). Half of it is the charge amplifier
-(198 x 110 um), with the input device at its left edge beside Cf, and most of the rest the
-Krummenacher network in its guard ring, whose mirror bank is one common-centroid row with dummies
-at its ends. The decoupling and integrating capacitance (about 16 pF on the integrating node and
-30 pF on the fold source's gate line) takes a large part of both. The other blocks are not drawn
-yet.
+### 5.1 Channel column
 
-![Drawn core](core_layout.png)
+Channels tile side by side at a pitch of 100 um, and every block is drawn for one column of that
+width, rails and tracks included. The column runs from the sensor end, where IN enters, to the
+far end, where OUT leaves. The core and the shaper are drawn and abut end to end. The bias block
+will take a slot kept empty at the core's top end (x 48 to 73 um, 40 um long), and the injector,
+comparator and trim DAC are not drawn yet. Their wire estimates stay in the channel's netlist
+(section 6).
 
-The picture is made by `make layout-png` (`layout/picture.py`) from the layout that
-`layout/core.tcl` draws.
+| block | drawn | length (um) | area (um2) | ports at its lower end | ports at its upper end |
+|---|---|---|---|---|---|
+| core | yes | 509.76 | 50,976 | IN (x 13) | FB (x 26), CSAOUT (x 29); VREFK and IBCSA on the bias slot's edge |
+| shaper | yes | 266.0 | 26,600 | CSAOUT (x 29), IBSH (x 60) | SHFB (x 26), SHOUT (x 29) |
+| end cap | yes | 6.0 | 600 | - | SHFB, SHOUT carried on |
+| column | core, shaper and end cap | 781.76 | 78,176 | IN | SHFB, SHOUT, every track |
+
+The lengths and areas are the bounding boxes of the sign-off runs (`core.area_um2`,
+`shaper.area_um2` and `column.area_um2`). The ports on the ends are metal2 stubs 0.6 um wide. FB
+and CSAOUT leave side by side at the core's upper end, so their tie never crosses IN; the tie, and
+the one from SHFB to SHOUT, belong to the level above, which keeps both loops open for the
+stability benches.
+
+The column's cross-section is given below, with x measured from the column's left edge. Nothing
+enters from a long edge. VDD runs as a half rail on metal1 and metal2 at both edges and merges with
+the neighbour's into a 4 um rail; VSS runs inside it on the same metals and as a metal5 strip over
+both, which merges with the neighbour's in the same way. The end cap joins the left and right rails
+of each supply.
+
+| x (um) | layer | use |
+|---|---|---|
+| 0 to 2.0 and 98.0 to 100 | metal1, metal2 | VDD half rails |
+| 0 to 5.6 and 94.4 to 100 | metal5 | VSS, shared with the neighbours |
+| 2.6 to 5.6 and 94.4 to 97.4 | metal1, metal2 | VSS rails |
+| 6.2 to 73.0 | all | devices and wiring of the blocks |
+| 74.3 to 79.7 | metal3 | lines common to every channel: PK0, PK1, PK2, PK3, VREF, VTP, VTH at 0.9 um pitch |
+| 80.6 to 93.4 | metal3 | each channel's own lines, IKRUM, IBIAS, TRIM0..TRIM4, TP at 1.6 um pitch, with a VSS shield on both sides of each |
+
+A block's pin for a track is a metal2 stub ending at x = 73.0 um, and the column joins it to its
+track with a via2. TP, the only line with fast edges, is the farthest from the interior. In the
+extracted column no capacitance is found between TP and IN, FB, INTEG or SUM. Of each channel's
+own lines, only IKRUM couples to the charge amplifier's nets, inside the core where it is the
+Krummenacher mirror's gate line (8.2 fF to INTEG, 1.7 fF to FB, 6 aF to IN), a DC line decoupled
+by 2 pF. These figures are the coupling capacitors of the column's extracted netlist in
+`signoff run signoff/column.toml`.
+
+![Drawn column](column_layout.png)
+
+The picture shows the column turned, with the sensor end on the left: the core with Cf, the input
+device and the Krummenacher pair at the sensor end, then the shaper with its strings, C1, Cc and
+the amplifier, then the end cap. It is made by `make layout-png` (`layout/picture.py`).
+
+### 5.2 Core
+
+The input device, Cf and the Krummenacher pair with its followers and M4 lie at the sensor end,
+next to IN, and the decoupling capacitors (about 9,700 um2 of gate area in nine rows) set the
+core's length. The layout review's repairs are drawn as follows.
+
+- The pair's series pieces are ordered by stack position in both rows (dummy, M1a, M2a, M2b, M1b,
+  dummy over dummy, M2c, M1c, M1d, M2d, dummy), in one TAIL well with equal enclosure of every
+  piece. Weighted by each piece's share of its device's channel voltage at tt (drain pieces 0.78
+  and 0.73), the centres of M1 and M2 lie 1.7 um apart, against 43.9 um in the first drawing with
+  the same weights, and the drain pieces 2.0 um apart.
+- The pair, follower and S1/S2 rows and the IKRUM mirror bank end in dummies, which LVS drops.
+- The res_high_po strips are one array on a 1.17 um pitch: dummy, 16 XRPF strips, XRPD, 17 XRPF
+  strips, XRNC, dummy.
+- A metal5 VSS shield of 1,762 um2 covers Cf, the input device and IN's wiring, and the matched
+  groups lie under a fill block. Metal5 density is 3.5% and metal4 density 1.2%.
+
+### 5.3 Shaper
+
+The shaper's length is set by the VDDF filter's 250 um strips. R1 and Rf are each one array of
+0.35 um res_high_po strips on a 0.83 um pitch with a dummy at each end, the switched segments at
+the SUM end next to their switches (R1: 21 fixed strips, then bits 3 to 0; Rf: bits 0 to 3, then
+15 fixed strips). The input pair is interdigitated ABBA in one row and the load mirror likewise, both
+under a fill block. The PK inverters lie next to the corridor, and SUM, DIFF and the strings away
+from it.
+
+The kit's extraction rules add the metal3 to metal4 overlap inside each MIM across its plates, as
+for the core (known to over-count, since the top plate shields it): 44.0 fF on C1 (4.3%), 6.5 fF on
+Cf (4.8%) and 44.1 fF on Cc (4.3%). That lengthens R1 x C1 and Rf x Cf by about 4.5% and the
+peaking time by about 3.6% (as rc^0.79). The code table is fitted on the extracted shaper
+(section 3.4), so a die would peak about 3.6% earlier than the table's target, 480 ns instead of
+500 ns, inside the 450 to 550 ns band.
 
 ## 6. Limits of this release
 
@@ -318,6 +399,9 @@ chosen for 27 C, and res_high_po's temperature coefficient moves the peaking tim
 time at typical). The trimmed threshold spread meets 250 e- noise-free, and with the channel's
 noise only at seven injections per step (section 3.3). ENC at zero leakage exceeds the 350 e-
 stretch row at every corner but ff_cold. The comparator's delay exceeds 50 ns at 0.9 V input
-common mode at both ss corners. Only the core is drawn: the shaper with its peaking switches and
-the other blocks are simulated from their schematics. The open items are listed in
-`signoff/pending`.
+common mode at both ss corners. The core and the shaper are drawn. The bias block, the injector,
+the comparator and the trim DAC are simulated from their schematics with estimated wire loads,
+and the ties from FB to CSAOUT and from SHFB to SHOUT belong to a top cell that is not drawn. The
+code table is fitted on an extraction that over-counts the shaper's MIMs, so on silicon it would
+set the peaking time about 3.6% early, and at the kit's slowest passives it reaches code 0, the
+end of the range. The open items are listed in `signoff/pending`.

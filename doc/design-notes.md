@@ -312,3 +312,61 @@ at every code. These failures were met on the way.
 6. **The reset code peaks 16 ns later than before the setting** (507.6 against 491.7 ns at tt,
    function bench, extracted core), with the same R1 and Rf. At code 6 bit 3 is shorted, and its 54
    fF sits six units along Rf from SUM. The die's code at tt is still 6, the code nearest 500 ns.
+
+## 8. Channel column
+
+The core and the shaper are drawn for one channel column 100 um wide (`layout/core.tcl` with
+`csa.tcl` and `krummenacher.tcl`, `layout/shaper.tcl`), on the geometry and the paint, via and label
+helpers of `layout/helpers.tcl`, and placed end to end with the tracks and an end cap by
+`layout/column.tcl`. The figures below are from scratch runs while drawing (`signoff run` of each
+block's configuration, and single benches of the channel at tt) unless a sign-off run is named.
+These failures were met on the way.
+
+1. **Gate stubs found no room** beside the Krummenacher pieces, turned to lie across the column at a
+   2 um pitch. The clearance check ignored each stub's vertical span. Stubs now keep clear only
+   where their spans overlap, and tap contacts are placed before gate stubs.
+2. **CSAOUT shorted to VSS.** Magic places a MIM by its FIXED_BBOX, not its drawn box, so the
+   turned 1 pF load sat 1.46 um off its intended place, the VSS strap landed on the top plate and
+   the CSAOUT trunk touched the bottom plate. MIMs are placed by the bottom plate, read through
+   FIXED_BBOX.
+3. **Metal3 near the MIMs** (capm.11, capm.2b, met3.3d). Trunks in the core and SUM, the CSAOUT via
+   and a PKB via in the shaper ran closer than 1.34 um to a MIM. A 1.2 um keep-out now surrounds
+   every MIM in the core, and the shaper's SUM line, Cf, C1 and Cc were moved. A via2 on Cf's bottom
+   plate inside the MIM broke capm.8; the plate leaves on a metal3 tab beside the capacitor.
+4. **Latch-up rules LU.2 and LU.3** failed on the core's 20 um devices tapped on one side only.
+   Every tall row has taps on both sides, with the wells extended over them.
+5. **Two nets called NBF.** The charge amplifier and the Krummenacher network each have an inner net
+   NBF, and the network's NBIAS is the core's IBCSA. One layout name merged the two and left the
+   follower-bias filter's well floating (LVS). The layout names them KNBF and IBCSA.
+6. **PKB shorted to PKD in every inverter** of the shaper, where two pads at the same height
+   touched. Both looked like one net to the drawing's own check; LVS found it. The links sit at
+   different heights.
+7. **Open dummy strips.** R1's end dummies with one end open appeared as two extra resistors in LVS.
+   With both ends and the substrate terminal on VSS, netgen drops every dummy strip and every
+   shorted dummy transistor, so the schematics carry none.
+8. **The peaking time moved by almost two codes** with the shaper extracted: code 6 peaks at 542 ns
+   at tt against 508 ns with its schematic (function bench, extracted core and shaper), 6.8%
+   longer. The kit's extraction rules add the metal3 to metal4 overlap inside each MIM across its
+   plates: 44.0 fF on C1 (4.3%), 6.5 fF on Cf (4.8%) and 44.1 fF on Cc, which lengthens R1 x C1 and
+   Rf x Cf by about 4.5% and the peaking time by about 3.6%. The rest is wiring: SUM runs 180 um
+   along Rf to the first transmission gate (21.9 fF to VSS), and each string's strips couple to
+   their neighbours. The code table was refitted with a factor rc_drawn = 1.09 on rc (datasheet,
+   section 3.4), fitted on the searched codes 4, 0 and 11 at tt, ss and ff (peaking_code bench),
+   and the table and the search agree at every corner.
+9. **The peaking_code bench converged to a false operating point** once both blocks were extracted:
+   IN at 0.06 V and CSAOUT at 0.07 V, with INTEG at 1.2 V holding M4 on. The same deck with the
+   schematic blocks, the function bench with the extracted blocks, and the start-up bench from a
+   supply ramp all reach the normal state (IN 0.51 V, CSAOUT 1.03 V), and no node set moved it. With
+   the trim DAC and the injector in place, as in the channel, the operating point is the normal one
+   at every corner; the bench now carries every block.
+10. **The pair's well.** One TAIL well spans both pair rows of the redrawn core (item 8 of section
+    6 split it once, because its 141 fF to substrate spoiled pile-up at ss_hot). Pile-up on the
+    redrawn core is 1.11, 0.25 and 1.13% at tt, ss_hot and ff_cold (pile-up bench, extracted
+    core, shaper schematic), so the well was left whole. Its capacitance to VSS is 95 fF in the
+    extraction, against 141 fF in the first drawing and 62 fF with the well split.
+11. **Uneven steps grew with the drawn shaper.** With the shaper extracted, the largest step is
+    4.63% of the reset code's peaking time (code 2 to 3) and the smallest 1.86% (code 7 to 8),
+    against 4.48% and 2.80% with its schematic (`make modes`, `runs/modes.txt`, tt). The strings'
+    wiring adds to the substrate capacitance that a shorted segment leaves inside Rf (item 1 of
+    section 7). The bit 0 and bit 3 segments were not resized on the extraction; the largest step
+    stays over the plan's 4.5% and is listed in `signoff/pending`.
