@@ -50,6 +50,10 @@ print v(in) v(csaout)
 ac dec 20 10 1g
 let gain = mag(v(csaout)) / mag(v(in))
 wrdata model_openloop.txt gain
+* 1 H for the transient: with 1 GH the first steps stalled below 1 fs at
+* ss_hot (extracted core and shaper); over 14 us the choke then carries
+* under 3 uA, 0.14 mV across the 50 ohm drive
+alter lchoke = 1
 tran 10n 14u
 wrdata model_rail.txt v(in) v(csaout)
 .endc

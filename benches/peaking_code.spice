@@ -9,17 +9,14 @@
 * up while the peaking time is below the target. The peak is the largest
 * sample refined by a parabola through its neighbours, as brisk.waves.peak
 * takes it, so the script can repeat every decision from the written files.
-* Every block of the channel is in place, the trim DAC at code 16 and the
-* injector idle. Without the trim DAC and the injector, the operating point
-* of the extracted core and shaper converged to IN and CSAOUT near 0.07 V,
-* a state the start-up bench never reaches.
+* The trim DAC and the injector are left out, so IBDAC stays open and the
+* comparator's threshold input sits on the VTH pin, as at trim code 16.
 
 * A later .temp replaces the header's and survives alterparam and reset; option temp in .control is lost at reset
 .temp 27
 
 .include sensor.spice
 .include supply.spice
-.include static_pins.spice
 
 .param thit = 0.5u
 .param tend = 3.5u
@@ -34,14 +31,11 @@
 Xbias       IBIAS  VREFK  IBCSA  IBSH   IBCMP  IBDAC  VDD    0      bias
 Xcore       IN     CSAOUT CSAOUT VREFK  IKRUM  IBCSA  VDD    0      core
 Xshaper     CSAOUT SHOUT  SHOUT  VREF   IBSH   PK3    PK2    PK1    PK0    VDD    0      shaper
-Xcomparator SHOUT  THR    OUT    IBCMP  VDD    0      comparator
-Xtrim_dac   VTH    THR    TRIM4  TRIM3  TRIM2  TRIM1  TRIM0  IBDAC  VDD    0      trim_dac
-Xinjector   TP     VTP    IN     VDD    0      injector
+Xcomparator SHOUT  VTH    OUT    IBCMP  VDD    0      comparator
 
 * wire estimates, as in the channel
 Cwin        IN     0      60f
 Cwsh        SHOUT  0      20f
-Cwthr       THR    0      10f
 Cwout       OUT    0      10f
 Cwvrefk     VREFK  0      10f
 

@@ -8,7 +8,11 @@
 # set to their count. The kit's models use m to scale the device and mult only
 # in their mismatch terms, as 1/sqrt(w*l*mult), so mult is set to the count
 # as well: one draw then has the spread of the count's independent draws.
-# Capacitors and every other line are kept as they are.
+# Capacitors and every other line are kept as they are. Resistors are never
+# merged, and one written with m is written out as that many instances:
+# ngspice drops an m given to the kit's res_high_po_0p69 wrapper unless some
+# other line of the deck gives m to res_high_po itself, so a merged strip
+# array simulated as one strip in the benches without the trim DAC.
 import re
 import sys
 from pathlib import Path
@@ -16,6 +20,7 @@ from pathlib import Path
 from .spicedata import MeasurementError
 
 SYMMETRIC = re.compile(r"sky130_fd_pr__(nfet|pfet|res)_")
+RESISTOR = re.compile(r"sky130_fd_pr__res_")
 SWAPPED = (("ad", "as"), ("pd", "ps"), ("nrd", "nrs"))
 PARAMETER = re.compile(r"^([a-z_]\w*)=(\S+)$", re.IGNORECASE)
 
@@ -61,17 +66,23 @@ def merge(text):
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MeasurementError("the netlist holds no .subckt")
     out, groups, order = [], {}, []
-    before = 0
+    before = resistors = 0
     for line in lines:
         if not line[:1].lower() == "x":
             out.append(line)
             continue
         before += 1
         name, nets, model, parameters = parse(line)
-        nets, parameters = canonical(nets, model, parameters)
         multiplier = count(parameters, "m")
         parameters.pop("m", None)
         parameters.pop("mult", None)
+        if RESISTOR.search(model):
+            for index in range(multiplier):
+                words = [name if index == 0 else f"{name}_{index + 1}", *nets, model]
+                out.append(" ".join(words + [f"{key}={value}" for key, value in parameters.items()]))
+            resistors += multiplier
+            continue
+        nets, parameters = canonical(nets, model, parameters)
         key = (model, tuple(nets), tuple(sorted(parameters.items())))
         if key not in groups:
             groups[key] = [name, 0]
@@ -88,7 +99,7 @@ def merge(text):
                 words += [f"m={total}", f"mult={total}"]
             line = " ".join(words)
         text.append(line)
-    return "\n".join(text) + "\n", before, len(order)
+    return "\n".join(text) + "\n", before, len(order) + resistors
 
 
 def main(source, target):

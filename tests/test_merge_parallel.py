@@ -30,13 +30,15 @@ def instances(text):
 def test_fingers_on_the_same_nets_merge_and_swapped_ends_count():
     text, before, after = merge(NETLIST)
     found = {name: (nets, model, parameters) for name, nets, model, parameters in instances(text)}
-    assert (before, after) == (9, 6)
+    assert (before, after) == (9, 8)
     # X0 and X2 alike, X1 the same device with drain and source swapped
     assert found["X0"][2]["m"] == "3" and found["X0"][2]["mult"] == "3"
     # other junction areas, or another drain net, stay apart
     assert "m" not in found["X3"][2] and "m" not in found["X4"][2]
-    # resistor ends in either order, its own m counted: 1 + 2
-    assert found["X5"][2]["m"] == "3"
+    # resistors are never merged, and one with m=2 is written out twice
+    assert "m" not in found["X5"][2] and found["X5"][0] == ["VDD", "OUT", "VSS"]
+    assert "m" not in found["X6"][2] and "m" not in found["X6_2"][2]
+    assert found["X6_2"][0] == ["OUT", "VDD", "VSS"]
     # a MIM's plates are not interchangeable
     assert "X7" in found and "X8" in found
 

@@ -264,29 +264,30 @@ tied low, the search ends at code 0 and the function bench counts a wrong outcom
 ### 4.4 Peaking codes
 
 The peaking time, gain and supply rejection at every code are given below at typical, from the
-recorded mode run (`make modes`, `runs/modes.txt`, whole channel with the extracted core and the
-other blocks from their schematics, a 4 fC hit at each code). The codes span 0.77 to 1.32 of the
-reset code's peaking time, in steps of 2.8 to 4.5% of it. The steps are uneven because a shorted
-segment leaves its substrate capacitance inside Rf (design notes, section 7).
+recorded mode run (`make modes`, `runs/modes.txt`, whole channel with the extracted core and
+shaper and the other blocks from their schematics, a 4 fC hit at each code). The codes span 0.76
+to 1.32 of the reset code's peaking time, in steps of 1.9 to 4.6% of it. The steps are uneven
+because a shorted segment leaves its substrate capacitance and wiring inside Rf (design notes,
+section 7 and section 8, item 12).
 
 | code | peaking time (ns) | gain (mV/fC) | supply rejection (e- per mV) | step to the next code (% of code 6) |
 |---|---|---|---|---|
-| 0 | 390.7 | 17.36 | 62.87 | 3.12 |
-| 1 | 406.5 | 18.23 | 61.47 | 3.92 |
-| 2 | 426.5 | 18.79 | 62.26 | 4.48 |
-| 3 | 449.3 | 19.36 | 61.25 | 3.34 |
-| 4 | 466.3 | 19.31 | 64.03 | 4.17 |
-| 5 | 487.5 | 19.78 | 62.92 | 4.12 |
-| 6 | 508.4 | 20.00 | 63.89 | 4.15 |
-| 7 | 529.5 | 20.30 | 62.73 | 2.80 |
-| 8 | 543.7 | 19.54 | 68.03 | 3.53 |
-| 9 | 561.7 | 19.97 | 66.33 | 3.78 |
-| 10 | 580.9 | 20.19 | 66.93 | 3.78 |
-| 11 | 600.1 | 20.48 | 65.28 | 3.29 |
-| 12 | 616.8 | 20.27 | 68.39 | 3.66 |
-| 13 | 635.4 | 20.54 | 66.68 | 3.76 |
-| 14 | 654.5 | 20.63 | 67.33 | 3.59 |
-| 15 | 672.7 | 20.81 | 65.59 | - |
+| 0 | 414.4 | 16.79 | 73.68 | 3.16 |
+| 1 | 431.6 | 17.75 | 72.00 | 4.15 |
+| 2 | 454.1 | 18.33 | 72.69 | 4.63 |
+| 3 | 479.2 | 18.96 | 71.69 | 3.11 |
+| 4 | 496.1 | 18.82 | 74.52 | 4.37 |
+| 5 | 519.8 | 19.36 | 73.15 | 4.21 |
+| 6 | 542.6 | 19.57 | 74.03 | 4.34 |
+| 7 | 566.2 | 19.91 | 72.71 | 1.86 |
+| 8 | 576.3 | 18.95 | 77.86 | 3.64 |
+| 9 | 596.0 | 19.45 | 75.75 | 3.82 |
+| 10 | 616.8 | 19.69 | 76.36 | 4.02 |
+| 11 | 638.6 | 20.04 | 74.38 | 3.00 |
+| 12 | 654.9 | 19.75 | 77.99 | 3.79 |
+| 13 | 675.4 | 20.07 | 75.73 | 3.73 |
+| 14 | 695.6 | 20.17 | 76.42 | 3.88 |
+| 15 | 716.7 | 20.39 | 74.13 | - |
 
 Each corner and crossing gets the code below from the table (`runs/modes.txt`). The peaking time
 of a 4 fC hit is given at that code and at the reset code, from the function bench over its three

@@ -353,18 +353,24 @@ These failures were met on the way.
    their neighbours. The code table was refitted with a factor rc_drawn = 1.09 on rc (datasheet,
    section 3.4), fitted on the searched codes 4, 0 and 11 at tt, ss and ff (peaking_code bench),
    and the table and the search agree at every corner.
-9. **The peaking_code bench converged to a false operating point** once both blocks were extracted:
-   IN at 0.06 V and CSAOUT at 0.07 V, with INTEG at 1.2 V holding M4 on. The same deck with the
-   schematic blocks, the function bench with the extracted blocks, and the start-up bench from a
-   supply ramp all reach the normal state (IN 0.51 V, CSAOUT 1.03 V), and no node set moved it. With
-   the trim DAC and the injector in place, as in the channel, the operating point is the normal one
-   at every corner; the bench now carries every block.
-10. **The pair's well.** One TAIL well spans both pair rows of the redrawn core (item 8 of section
+9. **A strip array simulated as one strip.** `brisk.merge_parallel` wrote the 33 XRPF strips of
+   the extracted core as one instance with m = 33. ngspice drops an m given to the kit's
+   res_high_po_0p69 wrapper unless another line of the deck gives m to res_high_po itself. With
+   the shaper extracted only the trim DAC's schematic still did, so the decks without it (the
+   peaking_code bench and the model's block runs) simulated the fold source's degeneration as one
+   15.3 kohm strip: 20 uA in the fold source, IN at 0.06 V and CSAOUT at 0.07 V, and the model's
+   fit of the core failed. `brisk.merge_parallel` now leaves every resistor as drawn.
+10. **The model's open-loop transient stalled** below 1 fs of simulated time at ss_hot on the new
+    netlists, with the 1 GH choke that holds the loop closed for DC (with trapezoidal steps it
+    stopped on a too small time step; with Gear steps it ran for more than 10 minutes). The
+    choke is set to 1 H for the transient, where it carries under 3 uA in 14 us, and the run takes
+    about 10 s at every corner.
+11. **The pair's well.** One TAIL well spans both pair rows of the redrawn core (item 8 of section
     6 split it once, because its 141 fF to substrate spoiled pile-up at ss_hot). Pile-up on the
     redrawn core is 1.11, 0.25 and 1.13% at tt, ss_hot and ff_cold (pile-up bench, extracted
     core, shaper schematic), so the well was left whole. Its capacitance to VSS is 95 fF in the
     extraction, against 141 fF in the first drawing and 62 fF with the well split.
-11. **Uneven steps grew with the drawn shaper.** With the shaper extracted, the largest step is
+12. **Uneven steps grew with the drawn shaper.** With the shaper extracted, the largest step is
     4.63% of the reset code's peaking time (code 2 to 3) and the smallest 1.86% (code 7 to 8),
     against 4.48% and 2.80% with its schematic (`make modes`, `runs/modes.txt`, tt). The strings'
     wiring adds to the substrate capacitance that a shorted segment leaves inside Rf (item 1 of
