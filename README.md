@@ -128,11 +128,10 @@ line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 failed is on the pending list.
 
 The last whole CI run, in a fresh clone with an empty HOME and a read-only copy of the shared
-documents beside it, took 20 min 0 s on 8 cores, of which signoff reports 774 s for the channel's
-rows, 366 s for its planted faults and 47 s for the core's checks (an earlier run of the same
-design took 17 min 43 s, with the same figures). It ended in SIGNOFF PASS for the
-channel and for the core, with every row met and the open items of `signoff/pending` outside the
-locked rows.
+documents beside it, took 18 min 18 s on 8 cores, of which signoff reports 772 s for the channel's
+rows, 259 s for its planted faults, and under a minute each for the column's, the core's and the
+shaper's checks. It ended in SIGNOFF PASS for the channel, the column, the core and the shaper, with
+every row met and the open items of `signoff/pending` outside the locked rows.
 
 ## 4. Layout of the repository
 
