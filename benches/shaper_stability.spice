@@ -49,7 +49,8 @@ Xcomparator SHX    THR    OUT    IBCMP  VDD    0      comparator
 Xtrim_dac   VTH    THR    TRIM4  TRIM3  TRIM2  TRIM1  TRIM0  IBDAC  VDD    0      trim_dac
 Xsensor     IN     0      sensor il=20n cdet={cdet}
 
-* wire estimates, as in the channel
+* wire estimates: the channel's, and CSAOUT's as well, because the core here
+* is its schematic, which holds none of its output wire
 Cwin        IN     0      60f
 Cwcsa       CSAOUT 0      20f
 Cwsh        SHX    0      20f
