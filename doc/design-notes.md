@@ -358,7 +358,7 @@ These failures were met on the way.
    res_high_po_0p69 wrapper unless another line of the deck gives m to res_high_po itself. With
    the shaper extracted only the trim DAC's schematic still did, so the decks without it (the
    peaking_code bench and the model's block runs) simulated the fold source's degeneration as one
-   15.3 kohm strip: 20 uA in the fold source, IN at 0.06 V and CSAOUT at 0.07 V, and the model's
+   15.7 kohm strip: 20 uA in the fold source, IN at 0.06 V and CSAOUT at 0.07 V, and the model's
    fit of the core failed. `brisk.merge_parallel` now leaves every resistor as drawn.
 10. **The model's open-loop transient stalled** below 1 fs of simulated time at ss_hot on the new
     netlists, with the 1 GH choke that holds the loop closed for DC (with trapezoidal steps it
