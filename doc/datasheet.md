@@ -383,7 +383,8 @@ The shaper's length is set by the VDDF filter's 250 um strips. R1 and Rf are eac
 0.35 um res_high_po strips on a 0.83 um pitch with a dummy at each end, the switched segments at
 the SUM end next to their switches (R1: 21 fixed strips, then bits 3 to 0; Rf: bits 0 to 3, then
 15 fixed strips). The input pair is interdigitated ABBA in one row and the load mirror likewise, both
-under a fill block. The PK inverters lie next to the corridor, and SUM, DIFF and the strings away
+under a fill block. Neither row ends in dummy pieces: the tail and PBIAS's diode stand beside the
+pair, and the bias mirror beside the load mirror. The PK inverters lie next to the corridor, and SUM, DIFF and the strings away
 from it.
 
 The kit's extraction rules add the metal3 to metal4 overlap inside each MIM across its plates, as
