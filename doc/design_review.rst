@@ -5,11 +5,11 @@ Brisk-Strip design review record
 ---------------------------
 
 The plan was reviewed before any circuit existed, a second set of cases was read against it later,
-and a review of the first landing (the whole channel on the schematic) added the cases L1 to L8.
-A review of the drawn core added D1 to D9, and a review of the plan for the peaking setting and
-the channel column P1 to P5. Figures are from the sign-off run on the extracted core and shaper
-with the other blocks from their schematics, at the die's peaking code, unless another run is
-named.
+and a review of the first landing (the whole channel on the schematic) added the cases L1 to L8 (L9
+came from a later reading of the datasheet). A review of the drawn core added D1 to D9, and a review
+of the plan for the peaking setting and the channel column P1 to P5. Figures are from the sign-off
+run on the extracted core and shaper with the other blocks from their schematics, at the die's
+peaking code, unless another run is named.
 The table below gives each failing case, its severity, the change made, and the test, row or
 recorded run that covers it. A finding whose cover is not built yet says so.
 
@@ -51,7 +51,7 @@ recorded run that covers it. A finding whose cover is not built yet says so.
      - Noise-free transients hide coin-toss trim decisions and comparator chatter
      - medium
      - row kept noise-free as specified; hysteresis sized against SHOUT noise; "below" hit at 0.8 fC
-     - recorded noisy-trim run (``make noisy-trim``, ``runs/noisy_trim.txt``): eight searches each at n_inj 1 and 7 with a seeded noise current of the channel's ENC at IN give a code spread of 1.17 and 0.35 LSB (551 and 167 e-) on the extracted core, against 138 e- noise-free; row ``function``
+     - recorded noisy-trim run (``make noisy-trim``, ``runs/noisy_trim.txt``): eight searches each at n_inj 1 and 7 with a seeded noise current of the channel's ENC at IN give a code spread of 1.17 and 0.35 LSB (551 and 167 e-) on one die of the extracted core, against 138 e- noise-free over 20 mismatch samples; row ``function``
    * - R7
      - Low-pass memory after 100 fC, cold start, unbonded ringing, leakage above I_K
      - low
@@ -90,8 +90,8 @@ recorded run that covers it. A finding whose cover is not built yet says so.
    * - L5
      - The recorded noisy trim spread the code by 417 e- with one injection per step and 335 e- with seven, against 250 e-; the noise-free locked row reads 135 e-
      - medium
-     - seven injections now spread by 167 e- since the trim waits for a settled baseline (L4); for one injection per step, none yet (a counted 50% point on the last bits)
-     - listed in signoff/pending (551 e- with one injection per step); recorded run ``make noisy-trim``
+     - on one die, seven injections now spread eight searches by 167 e- since the trim waits for a settled baseline (L4); over dies seven do not meet 250 e- either; for one injection per step, none yet (a counted 50% point on the last bits)
+     - listed in signoff/pending (not met at one injection per step or at seven; 551 e- with one on that die); recorded run ``make noisy-trim``
    * - L6
      - The Krummenacher slow loop (INTEG, M4, IN, CSAOUT, follower, pair) had no stability figure
      - medium
@@ -107,6 +107,11 @@ recorded run that covers it. A finding whose cover is not built yet says so.
      - low
      - ``make`` is the main job (installs what is missing, then runs the channel at typical) and ``make test`` the tests, which CI runs
      - README, section 3; ``.ci/run`` calls ``make test``
+   * - L9
+     - The datasheet said seven injections per step meet 250 e- with noise, from one die's eight searches
+     - medium
+     - datasheet sections 3.3 and 6 corrected; no circuit change
+     - signoff/pending, row ``noisy_trim_spread``
    * - D1
      - The pair's pieces XM2a XM2b XM1b XM1a over XM1d XM1c XM2c XM2d put the two drain pieces 63 um apart, so the centres of M1 and M2 weighted by stack position are about 24 um apart; no dummies end the pair, follower or S1/S2 rows, and the well enclosure differs (0.6 against 1.6 um)
      - medium

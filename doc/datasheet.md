@@ -88,13 +88,14 @@ highest code whose threshold lies below the test charge.
 
 A search takes about 121 us with one injection per step and about 784 us with seven. The trimmed
 spread row is judged with one injection per step in a noise-free transient. In silicon the ENC
-(about 500 e-) exceeds the LSB, so decisions near the 50% point are coin tosses: production trim
-should use n_inj = 7. A recorded run (`make noisy-trim`, extracted core, recorded before the
-peaking setting and the drawn shaper) puts a seeded noise current of the channel's ENC at IN: over
-eight searches each, the code reached spreads by 1.17 LSB (551 e-) with one injection per step and
-by 0.35 LSB (167 e-) with seven, against 138 e- for the noise-free trimmed spread over 20 mismatch
-samples at that time (141 e- in the present sign-off run). Eight searches are a small sample; the figures show the
-trend, not a yield.
+(about 500 e-) exceeds the LSB, so decisions near the 50% point are coin tosses: n_inj = 7 narrows
+each decision but does not bring the spread within 250 e-. A recorded run (`make noisy-trim`,
+extracted core, recorded before the peaking setting and the drawn shaper) puts a seeded noise
+current of the channel's ENC at one die's IN: over eight searches each, the code reached spreads by
+1.17 LSB (551 e-) with one injection per step and by 0.35 LSB (167 e-) with seven on that one die,
+against 138 e- for the noise-free trimmed spread over 20 mismatch samples at that time (141 e- in
+the present sign-off run). Eight searches are a small sample; the figures show the trend, not a
+yield.
 
 ### 3.4 Peaking setting
 
@@ -400,8 +401,9 @@ The peaking time holds 450 to 550 ns at every corner and crossing only at the di
 must be written to the configuration register from the code table before the trim. The code is
 chosen for 27 C, and res_high_po's temperature coefficient moves the peaking time by about
 +-2.5% from there. The steps between codes are uneven (2.8 to 4.5% of the reset code's peaking
-time at typical). The trimmed threshold spread meets 250 e- noise-free, and with the channel's
-noise only at seven injections per step (section 3.3). ENC at zero leakage exceeds the 350 e-
+time at typical). The trimmed threshold spread meets 250 e- noise-free. With the channel's noise
+it is not met, at one injection per step or at seven. Seven injections narrow each decision, and
+the recorded run (section 3.3) covers one die. ENC at zero leakage exceeds the 350 e-
 stretch row at every corner but ff_cold. The comparator's delay exceeds 50 ns at 0.9 V input
 common mode at both ss corners. The core and the shaper are drawn. The bias block, the injector,
 the comparator and the trim DAC are simulated from their schematics with estimated wire loads,
