@@ -89,13 +89,15 @@ highest code whose threshold lies below the test charge.
 A search takes about 121 us with one injection per step and about 784 us with seven. The trimmed
 spread row is judged with one injection per step in a noise-free transient. In silicon the ENC
 (about 500 e-) exceeds the LSB, so decisions near the 50% point are coin tosses: n_inj = 7 narrows
-each decision but does not bring the spread within 250 e-. A recorded run (`make noisy-trim`,
-extracted core, recorded before the peaking setting and the drawn shaper) puts a seeded noise
-current of the channel's ENC at one die's IN: over eight searches each, the code reached spreads by
-1.17 LSB (551 e-) with one injection per step and by 0.35 LSB (167 e-) with seven on that one die,
-against 138 e- for the noise-free trimmed spread over 20 mismatch samples at that time (141 e- in
-the present sign-off run). Eight searches are a small sample; the figures show the trend, not a
-yield.
+each decision but does not bring the spread within 250 e-. By analysis, a majority of seven narrows
+a decision's noise to about ENC x sqrt(pi/14), 235 e- at the 497.4 e- of the sign-off run at tt
+(extracted core and shaper), which with that run's noise-free trimmed spread of 140.9 e- in
+quadrature gives about 275 e- over dies. A recorded run (`make noisy-trim`, extracted core, recorded
+before the peaking setting and the drawn shaper) puts a seeded noise current of the channel's ENC at
+one die's IN: over eight searches each, the code reached spreads by 1.17 LSB (551 e-) with one
+injection per step and by 0.35 LSB (167 e-) with seven on that one die, against 138 e- for the
+noise-free trimmed spread over 20 mismatch samples at that time (141 e- in the present sign-off
+run). Eight searches are a small sample; the figures show the trend, not a yield.
 
 ### 3.4 Peaking setting
 
