@@ -51,7 +51,7 @@ recorded run that covers it. A finding whose cover is not built yet says so.
      - Noise-free transients hide coin-toss trim decisions and comparator chatter
      - medium
      - row kept noise-free as specified; hysteresis sized against SHOUT noise; "below" hit at 0.8 fC
-     - recorded noisy-trim run (``make noisy-trim``, ``runs/noisy_trim.txt``): eight searches each at n_inj 1 and 7 with a seeded noise current of the channel's ENC at IN give a code spread of 1.17 and 0.35 LSB (551 and 167 e-) on one die of the extracted core, against 138 e- noise-free over 20 mismatch samples; row ``function``
+     - recorded noisy-trim run (``make noisy-trim``, ``runs/noisy_trim.txt``): eight searches each at n_inj 1 and 7 with a seeded noise current of the channel's ENC at IN give a code spread of 1.17 and 0.35 LSB (551 and 167 e-) on one die of the extracted core with the shaper's schematic, recorded before the peaking setting, against 138 e- noise-free over 20 mismatch samples in the sign-off run of that time (140.9 e- in the present one); row ``function``
    * - R7
      - Low-pass memory after 100 fC, cold start, unbonded ringing, leakage above I_K
      - low
@@ -90,7 +90,7 @@ recorded run that covers it. A finding whose cover is not built yet says so.
    * - L5
      - The recorded noisy trim spread the code by 417 e- with one injection per step and 335 e- with seven, against 250 e-; the noise-free locked row reads 135 e-
      - medium
-     - on one die, seven injections now spread eight searches by 167 e- since the trim waits for a settled baseline (L4); over dies seven do not meet 250 e- either; for one injection per step, none yet (a counted 50% point on the last bits)
+     - in the recorded run (before the peaking setting and the drawn shaper), seven injections spread one die's eight searches by 167 e- since the trim waits for a settled baseline (L4); over dies seven do not meet 250 e- either; for one injection per step, none yet (a counted 50% point on the last bits)
      - listed in signoff/pending (not met at one injection per step or at seven; 551 e- with one on that die); recorded run ``make noisy-trim``
    * - L6
      - The Krummenacher slow loop (INTEG, M4, IN, CSAOUT, follower, pair) had no stability figure

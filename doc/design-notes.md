@@ -190,10 +190,11 @@ leakage); tt stays at code 6 with 498 e- (sign-off run, extracted core).
    trim_baseline, extracted core, three samples a corner). A search takes about 121 us with one
    injection per step and 784 us with seven. Repeated injections on one bit wait 20.1 us rather
    than 22.1 us, about 0.09 LSB at ss_hot from the measured decay; no row holds that case. The
-   recorded noisy trim (`make noisy-trim`, extracted core, eight searches on one die) now spreads
-   that die's code by 0.35 LSB (167 e-) with seven injections, against 0.74 LSB before; with one
-   injection per step it spreads by 1.17 LSB (551 e-), where each decision near the 50% point is a
-   coin toss. The 167 e- is one die's noise part alone, not the spread over dies.
+   recorded noisy trim (`make noisy-trim`, extracted core and the shaper's schematic, before the
+   peaking setting, eight searches on one die) spreads that die's code by 0.35 LSB (167 e-) with
+   seven injections, against 0.74 LSB before; with one injection per step it spreads by 1.17 LSB
+   (551 e-), where each decision near the 50% point is a coin toss. The 167 e- is one die's noise
+   part alone, not the spread over dies.
 7. **The trim bench grew to 328 s a sample** with the longer search (tt, extracted core), because
    each of its eight bisection runs repeated the whole search to bring the logic back to its code.
    The logic's stimulus can now hold a preset code on TRIM through the same bridges and kit
