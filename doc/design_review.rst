@@ -166,7 +166,7 @@ recorded run that covers it. A finding whose cover is not built yet says so.
      - A code chosen per corner at that corner's temperature hides the +-2.5% that res_high_po's temperature coefficient moves the peaking from 0 to 70 C
      - medium
      - one code per die, chosen for 27 C from the die's passives (the code table); steps of at most 4.5% of the default
-     - project row ``peaking_code`` (the table's code against a search nearest 500 ns at 27 C on the core and shaper, within one step at every corner); project row ``peaking_corners`` at 0 and 70 C; ``runs/modes.txt`` (steps 2.8 to 4.48% at tt)
+     - project row ``peaking_code`` (the table's code against a search nearest 500 ns at 27 C on the core and shaper, within one step at every corner); project row ``peaking_corners`` at 0 and 70 C; ``runs/modes.txt`` (steps 1.86 to 4.63% at tt on the extracted core and shaper; the largest misses 4.5%, listed in signoff/pending)
    * - P3
      - With every row at the default code, ss_hot keeps 622 ns and no row runs the code a die would get
      - high

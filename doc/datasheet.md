@@ -402,11 +402,12 @@ peaking time by about 3.6% (as rc^0.79). The code table is fitted on the extract
 The peaking time holds 450 to 550 ns at every corner and crossing only at the die's code, which
 must be written to the configuration register from the code table before the trim. The code is
 chosen for 27 C, and res_high_po's temperature coefficient moves the peaking time by about
-+-2.5% from there. The steps between codes are uneven (2.8 to 4.5% of the reset code's peaking
-time at typical). The trimmed threshold spread meets 250 e- noise-free. With the channel's noise
-it is not met, at one injection per step or at seven. Seven injections narrow each decision, and
-the recorded run (section 3.3) covers one die. ENC at zero leakage exceeds the 350 e-
-stretch row at every corner but ff_cold. The comparator's delay exceeds 50 ns at 0.9 V input
++-2.5% from there. The steps between codes are uneven (1.86 to 4.63% of the reset code's peaking
+time at typical, `make modes` on the extracted core and shaper, section 3.4), and the largest
+misses the plan's 4.5%. The trimmed threshold spread meets 250 e- noise-free. With the channel's
+noise it is not met, at one injection per step or at seven. Seven injections narrow each decision,
+and the recorded run (section 3.3) covers one die. ENC at zero leakage exceeds the 350 e- stretch
+row at every corner but ff_cold. The comparator's delay exceeds 50 ns at 0.9 V input
 common mode at both ss corners. The core and the shaper are drawn. The bias block, the injector,
 the comparator and the trim DAC are simulated from their schematics with estimated wire loads,
 and the ties from FB to CSAOUT and from SHFB to SHOUT belong to a top cell that is not drawn. The
